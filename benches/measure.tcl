@@ -1,0 +1,283 @@
+# =============================================================================
+# measure.tcl    figures from ngspice wrdata files
+# =============================================================================
+
+package provide measure 1.0
+
+namespace eval measure {}
+
+# -----------------------------------------------------------------------------
+# Input
+# -----------------------------------------------------------------------------
+
+# A wrdata file written with wr_singlescale and wr_vecnames: one header line of
+# vector names, then rows of numbers. Every garbled row is an error.
+proc measure::read_wrdata {file} {
+    if {![file readable $file]} {
+        error "measure: no data file $file"
+    }
+    set channel [open $file r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "measure: $file holds fewer than two data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] == 0} {
+        error "measure: $file has no header"
+    }
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "measure: $file header is numeric, written without wr_vecnames"
+        }
+        dict set data $name {}
+    }
+    set count [llength $names]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $count} {
+            error "measure: $file row $row has [llength $values] values, header has $count"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "measure: $file row $row holds '$value'"
+            }
+            dict lappend data $name $value
+        }
+    }
+    return $data
+}
+
+proc measure::column {data name} {
+    if {![dict exists $data $name]} {
+        error "measure: no vector '$name' (have [dict keys $data])"
+    }
+    return [dict get $data $name]
+}
+
+proc measure::check_pair {x y} {
+    if {[llength $x] != [llength $y] || [llength $x] < 2} {
+        error "measure: vectors of [llength $x] and [llength $y] points"
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Time domain
+# -----------------------------------------------------------------------------
+
+# First crossing of level at or after x0, linearly interpolated.
+proc measure::cross {x y level edge {x0 -Inf}} {
+    check_pair $x $y
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not '$edge'"
+    }
+    set previous_x {}
+    foreach xi $x yi $y {
+        if {$previous_x ne {} && $xi >= $x0} {
+            set below_before [expr {$previous_y < $level}]
+            set below_now [expr {$yi < $level}]
+            if {($edge eq "rise" && $below_before && !$below_now) ||
+                ($edge eq "fall" && !$below_before && $below_now)} {
+                if {$yi == $previous_y} {
+                    return $xi
+                }
+                return [expr {$previous_x + ($level - $previous_y) * ($xi - $previous_x) / ($yi - $previous_y)}]
+            }
+        }
+        set previous_x $xi
+        set previous_y $yi
+    }
+    error "measure: no $edge crossing of $level after $x0"
+}
+
+# Time from t0 after which y stays within tol (absolute) of final.
+proc measure::settle_time {t y final tol {t0 -Inf}} {
+    check_pair $t $y
+    if {$tol <= 0} {
+        error "measure: tolerance must be positive"
+    }
+    set last_out {}
+    set seen 0
+    set first {}
+    foreach ti $t yi $y {
+        if {$ti < $t0} {
+            continue
+        }
+        if {$first eq {}} {
+            set first $ti
+        }
+        incr seen
+        if {abs($yi - $final) > $tol} {
+            set last_out $ti
+            set last_index $seen
+        }
+    }
+    if {$seen < 2} {
+        error "measure: fewer than two points after $t0"
+    }
+    if {$last_out eq {}} {
+        return [expr {$t0 == -Inf ? 0.0 : $first - $t0}]
+    }
+    if {$last_index == $seen} {
+        error "measure: not settled within $tol of $final by the end at $last_out"
+    }
+    set start [expr {$t0 == -Inf ? $first : $t0}]
+    return [expr {$last_out - $start}]
+}
+
+# Trapezoidal integral of y over [t0, t1], with the ends interpolated.
+proc measure::integral {t y t0 t1} {
+    check_pair $t $y
+    if {$t1 <= $t0} {
+        error "measure: empty interval $t0 to $t1"
+    }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        error "measure: interval $t0 to $t1 outside the data"
+    }
+    set sum 0.0
+    set previous_t {}
+    foreach ti $t yi $y {
+        if {$previous_t ne {} && $ti > $t0 && $previous_t < $t1} {
+            set a [expr {max($previous_t, $t0)}]
+            set b [expr {min($ti, $t1)}]
+            set slope [expr {($yi - $previous_y) / ($ti - $previous_t)}]
+            set ya [expr {$previous_y + $slope * ($a - $previous_t)}]
+            set yb [expr {$previous_y + $slope * ($b - $previous_t)}]
+            set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
+        }
+        set previous_t $ti
+        set previous_y $yi
+    }
+    return $sum
+}
+
+proc measure::mean {t y t0 t1} {
+    return [expr {[integral $t $y $t0 $t1] / ($t1 - $t0)}]
+}
+
+# Amplitude (peak) of the tone at freq over [t0, t1], which must hold a whole
+# number of periods. Each sample interval is integrated exactly for a linear
+# segment, so a coarse time step does not bias the result.
+proc measure::tone {t y freq t0 t1} {
+    check_pair $t $y
+    if {$freq <= 0} {
+        error "measure: frequency must be positive"
+    }
+    set periods [expr {($t1 - $t0) * $freq}]
+    if {abs($periods - round($periods)) > 1e-3 || round($periods) < 1} {
+        error "measure: $t0 to $t1 holds $periods periods of $freq Hz, not a whole number"
+    }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        error "measure: interval $t0 to $t1 outside the data"
+    }
+    set omega [expr {2.0 * acos(-1) * $freq}]
+    set real 0.0
+    set imaginary 0.0
+    set previous_t {}
+    foreach ti $t yi $y {
+        if {$previous_t ne {} && $ti > $t0 && $previous_t < $t1} {
+            set a [expr {max($previous_t, $t0)}]
+            set b [expr {min($ti, $t1)}]
+            set slope [expr {($yi - $previous_y) / ($ti - $previous_t)}]
+            set ya [expr {$previous_y + $slope * ($a - $previous_t)}]
+            # integral of (ya + slope (s - a)) exp(-j omega s) ds over [a, b]
+            set ca [expr {cos($omega * $a)}]
+            set sa [expr {sin($omega * $a)}]
+            set cb [expr {cos($omega * $b)}]
+            set sb [expr {sin($omega * $b)}]
+            set yb [expr {$ya + $slope * ($b - $a)}]
+            # real part: integral of y cos, imaginary: -integral of y sin
+            set real [expr {$real + ($yb * $sb - $ya * $sa) / $omega + $slope * ($cb - $ca) / ($omega * $omega)}]
+            set imaginary [expr {$imaginary + ($yb * $cb - $ya * $ca) / $omega - $slope * ($sb - $sa) / ($omega * $omega)}]
+        }
+        set previous_t $ti
+        set previous_y $yi
+    }
+    set span [expr {$t1 - $t0}]
+    return [expr {2.0 * hypot($real, $imaginary) / $span}]
+}
+
+# -----------------------------------------------------------------------------
+# Frequency domain
+# -----------------------------------------------------------------------------
+
+# Gain in dB from real and imaginary parts of an AC response.
+proc measure::gain_db {real imaginary} {
+    check_pair $real $imaginary
+    set gain {}
+    foreach re $real im $imaginary {
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude <= 0} {
+            error "measure: zero response"
+        }
+        lappend gain [expr {20.0 * log10($magnitude)}]
+    }
+    return $gain
+}
+
+# Gain at frequency f, interpolated in log frequency.
+proc measure::value_at {f gain frequency} {
+    check_pair $f $gain
+    if {$frequency < [lindex $f 0] || $frequency > [lindex $f end]} {
+        error "measure: $frequency outside the sweep"
+    }
+    foreach fi $f gi $gain {
+        if {$fi >= $frequency} {
+            if {![info exists previous_f] || $fi == $frequency} {
+                return $gi
+            }
+            set share [expr {log($frequency / $previous_f) / log($fi / $previous_f)}]
+            return [expr {$previous_g + $share * ($gi - $previous_g)}]
+        }
+        set previous_f $fi
+        set previous_g $gi
+    }
+}
+
+# First frequency where the gain falls drop dB below the reference gain.
+proc measure::cutoff {f gain reference {drop 3.0}} {
+    check_pair $f $gain
+    set level [expr {$reference - $drop}]
+    if {[lindex $gain 0] < $level} {
+        error "measure: gain starts below the -$drop dB level"
+    }
+    foreach fi $f gi $gain {
+        if {$gi < $level} {
+            set share [expr {($previous_g - $level) / ($previous_g - $gi)}]
+            return [expr {$previous_f * pow($fi / $previous_f, $share)}]
+        }
+        set previous_f $fi
+        set previous_g $gi
+    }
+    error "measure: gain never falls $drop dB below $reference"
+}
+
+# Largest and smallest gain over [f0, f1], sweep points only.
+proc measure::extremes {f gain f0 f1} {
+    check_pair $f $gain
+    set high -Inf
+    set low Inf
+    foreach fi $f gi $gain {
+        if {$fi >= $f0 && $fi <= $f1} {
+            set high [expr {max($high, $gi)}]
+            set low [expr {min($low, $gi)}]
+        }
+    }
+    if {$high == -Inf} {
+        error "measure: no sweep point in $f0 to $f1"
+    }
+    return [list $high $low]
+}
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+
+proc measure::figure {name value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "measure: figure $name is '$value'"
+    }
+    puts [format "%s = %.6g" $name $value]
+}

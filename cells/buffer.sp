@@ -1,0 +1,22 @@
+* =============================================================================
+* buffer.sp    source-follower output buffer into the mixer
+* =============================================================================
+
+.subckt buffer inp inn outp outn vbn enb vdd vss
+
+* followers
+XM1P  dd inp outp vss sg13_lv_nmos w=100u l=0.13u ng=10   ; gm 8 mS at 600 uA for a gain near 0.75 into 1 kohm
+XM1N  dd inn outn vss sg13_lv_nmos w=100u l=0.13u ng=10   ; matched to XM1P
+
+* drain header, off in power-down
+XMH   dd enb vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10    ; 20 mV drop at 1.2 mA
+
+* sinks
+XM2P  outp vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=24   ; 240 units of 2.5 uA
+XM2N  outn vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=24   ; matched to XM2P
+
+* wiring, wire estimate
+CwD   dd   vss 30f
+CwOP  outp vss 30f
+CwON  outn vss 30f
+.ends buffer

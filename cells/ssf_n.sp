@@ -1,0 +1,103 @@
+* =============================================================================
+* ssf_n.sp    first biquad, NMOS-input super source follower
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Switched capacitor array
+* -----------------------------------------------------------------------------
+* Sixteen fixed units and 1, 2, 4, 8 switched units, so that C = C0 (1 + code/16).
+* The switches sit on the bot side, which is the lower-voltage node in each use.
+.subckt ssf_n_array top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
+XCF1  top bot cap_cmim w={wu} l={wu}
+XCF2  top bot cap_cmim w={wu} l={wu}
+XCF3  top bot cap_cmim w={wu} l={wu}
+XCF4  top bot cap_cmim w={wu} l={wu}
+XCF5  top bot cap_cmim w={wu} l={wu}
+XCF6  top bot cap_cmim w={wu} l={wu}
+XCF7  top bot cap_cmim w={wu} l={wu}
+XCF8  top bot cap_cmim w={wu} l={wu}
+XCF9  top bot cap_cmim w={wu} l={wu}
+XCF10 top bot cap_cmim w={wu} l={wu}
+XCF11 top bot cap_cmim w={wu} l={wu}
+XCF12 top bot cap_cmim w={wu} l={wu}
+XCF13 top bot cap_cmim w={wu} l={wu}
+XCF14 top bot cap_cmim w={wu} l={wu}
+XCF15 top bot cap_cmim w={wu} l={wu}
+XCF16 top bot cap_cmim w={wu} l={wu}
+
+* bit 0
+XC0A  top b0 cap_cmim w={wu} l={wu}
+XS0   b0 s0 bot vss sg13_lv_nmos w={wsw} l=0.13u
+
+* bit 1
+XC1A  top b1 cap_cmim w={wu} l={wu}
+XC1B  top b1 cap_cmim w={wu} l={wu}
+XS1   b1 s1 bot vss sg13_lv_nmos w={2*wsw} l=0.13u
+
+* bit 2
+XC2A  top b2 cap_cmim w={wu} l={wu}
+XC2B  top b2 cap_cmim w={wu} l={wu}
+XC2C  top b2 cap_cmim w={wu} l={wu}
+XC2D  top b2 cap_cmim w={wu} l={wu}
+XS2   b2 s2 bot vss sg13_lv_nmos w={4*wsw} l=0.13u ng=2
+
+* bit 3
+XC3A  top b3 cap_cmim w={wu} l={wu}
+XC3B  top b3 cap_cmim w={wu} l={wu}
+XC3C  top b3 cap_cmim w={wu} l={wu}
+XC3D  top b3 cap_cmim w={wu} l={wu}
+XC3E  top b3 cap_cmim w={wu} l={wu}
+XC3F  top b3 cap_cmim w={wu} l={wu}
+XC3G  top b3 cap_cmim w={wu} l={wu}
+XC3H  top b3 cap_cmim w={wu} l={wu}
+XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
+
+* bottom plates and wiring, wire estimate
+CbpF  bot vss {16*cbp}
+Cbp0  b0  vss {1*cbp}
+Cbp1  b1  vss {2*cbp}
+Cbp2  b2  vss {4*cbp}
+Cbp3  b3  vss {8*cbp}
+Cwt   top vss {8*cbp}
+.ends ssf_n_array
+
+* -----------------------------------------------------------------------------
+* Biquad
+* -----------------------------------------------------------------------------
+.subckt ssf_n inp inn outp outn s0 s1 s2 s3 vbn vbp enb vdd vss
+
+* followers M1
+XM1P  xp inp outp vss sg13_lv_nmos w=30u l=0.3u ng=6      ; gm1 3 mS at 200 uA, Vgs sets the level shift
+XM1N  xn inn outn vss sg13_lv_nmos w=30u l=0.3u ng=6      ; matched to XM1P
+
+* node X sources M3
+XM3P  xp vbp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32     ; 80 units of 2.5 uA for I1
+XM3N  xn vbp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32     ; 80 units of 2.5 uA for I1
+
+* shunt M2 behind the power-down header
+XM2P  outp xp vdd2 vdd sg13_lv_pmos w=130u l=0.13u ng=13  ; gm2 6 mS at 400 uA, low density keeps X high
+XM2N  outn xn vdd2 vdd sg13_lv_pmos w=130u l=0.13u ng=13  ; matched to XM2P
+XMH   vdd2 enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8    ; header, 10 mV drop at 0.8 mA
+
+* output sinks M4
+XM4P  outp vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=24   ; 240 units of 2.5 uA for I1 + I2
+XM4N  outn vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=24   ; matched to XM4P
+
+* C1 from X to the output
+XC1P  xp outp s0 s1 s2 s3 vss ssf_n_array wu=9.0u wsw=3u cbp=5f   ; 165 fF units, 2.65 pF at code 0
+XC1N  xn outn s0 s1 s2 s3 vss ssf_n_array wu=9.0u wsw=3u cbp=5f
+
+* C2 from the output to ground
+XC2P  outp vss s0 s1 s2 s3 vss ssf_n_array wu=8.7u wsw=2u cbp=3f    ; 91 fF units, 1.46 pF plus parasitics at code 0
+XC2N  outn vss s0 s1 s2 s3 vss ssf_n_array wu=8.7u wsw=2u cbp=3f
+
+* CZ from input to output, in parallel with Cgs of M1
+XCZP  inp outp s0 s1 s2 s3 vss ssf_n_array wu=2.55u wsw=1u cbp=0.5f ; 7.3 fF units, zero near 800 MHz
+XCZN  inn outn s0 s1 s2 s3 vss ssf_n_array wu=2.55u wsw=1u cbp=0.5f
+
+* wiring, wire estimate
+CwXP  xp   vss 20f
+CwXN  xn   vss 20f
+CwOP  outp vss 30f
+CwON  outn vss 30f
+.ends ssf_n

@@ -153,6 +153,62 @@ proc measure::integral {t y t0 t1} {
     return $sum
 }
 
+# Time from t0 after which y stays within tol (absolute) of the steady periodic
+# waveform, taken as the last whole period of the data and repeated backwards.
+proc measure::periodic_settle {t y period tol t0} {
+    check_pair $t $y
+    set end [lindex $t end]
+    set reference_start [expr {$end - $period}]
+    if {$reference_start <= $t0} {
+        error "measure: less than one period after $t0"
+    }
+    set reference_t {}
+    set reference_y {}
+    foreach ti $t yi $y {
+        if {$ti >= $reference_start} {
+            lappend reference_t [expr {$ti - $reference_start}]
+            lappend reference_y $yi
+        }
+    }
+    if {[llength $reference_t] < 8} {
+        error "measure: fewer than 8 points in the reference period"
+    }
+    set last_out {}
+    foreach ti $t yi $y {
+        if {$ti < $t0 || $ti >= $reference_start} {
+            continue
+        }
+        set phase [expr {fmod($ti - $reference_start, $period)}]
+        if {$phase < 0} {
+            set phase [expr {$phase + $period}]
+        }
+        set expected [interpolate $reference_t $reference_y $phase]
+        if {abs($yi - $expected) > $tol} {
+            set last_out $ti
+        }
+    }
+    if {$last_out eq {}} {
+        return 0.0
+    }
+    return [expr {$last_out - $t0}]
+}
+
+# Linear interpolation of y(x) at x0, x ascending.
+proc measure::interpolate {x y x0} {
+    if {$x0 <= [lindex $x 0]} {
+        return [lindex $y 0]
+    }
+    set previous_x {}
+    foreach xi $x yi $y {
+        if {$xi >= $x0} {
+            return [expr {$previous_y + ($yi - $previous_y) * ($x0 - $previous_x) / ($xi - $previous_x)}]
+        }
+        set previous_x $xi
+        set previous_y $yi
+    }
+    return [lindex $y end]
+}
+
 proc measure::mean {t y t0 t1} {
     return [expr {[integral $t $y $t0 $t1] / ($t1 - $t0)}]
 }

@@ -91,6 +91,30 @@ test settle-never {a signal still outside at the end fails} -body {
     measure::settle_time {0 1 2 3} {0 0 0 0} 1.0 0.1
 } -returnCodes error -match glob -result {*not settled*}
 
+proc waking_tone {tau t_on} {
+    set t {}
+    set y {}
+    for {set i 0} {$i <= 6000} {incr i} {
+        set ti [expr {$i * 0.1e-9}]
+        set envelope [expr {$ti < $t_on ? 0.0 : 1.0 - exp(-($ti - $t_on) / $tau)}]
+        lappend t $ti
+        lappend y [expr {$envelope * 0.15 * sin(2 * acos(-1) * 25e6 * $ti)}]
+    }
+    return [list $t $y]
+}
+
+test periodic-settle {a tone waking with tau 20 ns is within 5.9% after about 56.6 ns} -body {
+    lassign [waking_tone 20e-9 100e-9] t y
+    set wake [measure::periodic_settle $t $y 40e-9 [expr {0.059 * 0.15}] 100e-9]
+    expr {$wake > 50e-9 && $wake < 57e-9}
+} -result 1
+
+test periodic-settle-slower {tau 40 ns gives about twice the time} -body {
+    lassign [waking_tone 40e-9 100e-9] t y
+    set wake [measure::periodic_settle $t $y 40e-9 [expr {0.059 * 0.15}] 100e-9]
+    expr {$wake > 100e-9 && $wake < 114e-9}
+} -result 1
+
 test mean-known {mean of 0.8 V plus a whole-period sine} -body {
     lassign [sine 0.3 10e6 0.0 1000 1e-6 0.8] t y
     format %.4f [measure::mean $t $y 0 1e-6]

@@ -19,8 +19,8 @@ proc measure::read_wrdata {file} {
     set channel [open $file r]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
-    if {[llength $lines] < 3} {
-        error "measure: $file holds fewer than two data rows"
+    if {[llength $lines] < 2} {
+        error "measure: $file holds no data row"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[llength $names] == 0} {

@@ -12,8 +12,8 @@ XM1N  dd inn outn vss sg13_lv_nmos w=100u l=0.13u ng=10   ; matched to XM1P
 XMH   dd enb vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10    ; 20 mV drop at 1.2 mA
 
 * sinks
-XM2P  outp vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=24   ; 240 units of 2.5 uA
-XM2N  outn vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=24   ; matched to XM2P
+XM2P  outp vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=240  ; 240 units of 2.5 uA
+XM2N  outn vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=240  ; matched to XM2P
 
 * wiring, wire estimate
 CwD   dd   vss 30f

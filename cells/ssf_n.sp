@@ -71,17 +71,17 @@ XM1P  xp inp outp vss sg13_lv_nmos w=30u l=0.3u ng=6      ; gm1 3 mS at 200 uA, 
 XM1N  xn inn outn vss sg13_lv_nmos w=30u l=0.3u ng=6      ; matched to XM1P
 
 * node X sources M3
-XM3P  xp vbp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32     ; 80 units of 2.5 uA for I1
-XM3N  xn vbp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32     ; 80 units of 2.5 uA for I1
+XM3P  xp vbp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=80    ; 80 units of 2.5 uA for I1
+XM3N  xn vbp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=80    ; 80 units of 2.5 uA for I1
 
 * shunt M2 behind the power-down header
-XM2P  outp xp vdd2 vdd sg13_lv_pmos w=130u l=0.13u ng=13  ; gm2 6 mS at 400 uA, low density keeps X high
-XM2N  outn xn vdd2 vdd sg13_lv_pmos w=130u l=0.13u ng=13  ; matched to XM2P
-XMH   vdd2 enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8    ; header, 10 mV drop at 0.8 mA
+XM2P  outp xp vdd2 vdd sg13_lv_pmos w=200u l=0.13u ng=20  ; gm2 6 mS at 600 uA, low density keeps X high
+XM2N  outn xn vdd2 vdd sg13_lv_pmos w=200u l=0.13u ng=20  ; matched to XM2P
+XMH   vdd2 enb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12  ; header, 10 mV drop at 1.2 mA
 
 * output sinks M4
-XM4P  outp vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=24   ; 240 units of 2.5 uA for I1 + I2
-XM4N  outn vbn vss vss sg13_lv_nmos w=240u l=0.5u ng=24   ; matched to XM4P
+XM4P  outp vbn vss vss sg13_lv_nmos w=320u l=0.5u ng=320  ; 320 units of 2.5 uA for I1 + I2
+XM4N  outn vbn vss vss sg13_lv_nmos w=320u l=0.5u ng=320  ; matched to XM4P
 
 * C1 from X to the output
 XC1P  xp outp s0 s1 s2 s3 vss ssf_n_array wu=9.0u wsw=3u cbp=5f   ; 165 fF units, 2.65 pF at code 0

@@ -75,26 +75,26 @@ XM5P  xp vss dp dp sg13_lv_pmos w=90u l=0.13u ng=9        ; holds M1 drain near 
 XM5N  xn vss dn dn sg13_lv_pmos w=90u l=0.13u ng=9        ; matched to XM5P
 
 * node X sinks
-XM3P  xp vbn sp vss sg13_lv_nmos w=100u l=0.5u ng=10     ; stacked pair for low gds, 200 uA as simulated
-XM6P  sp vbn vss vss sg13_lv_nmos w=100u l=0.5u ng=10     ; lower half of the stack
-XM3N  xn vbn sn vss sg13_lv_nmos w=100u l=0.5u ng=10     ; matched to XM3P
-XM6N  sn vbn vss vss sg13_lv_nmos w=100u l=0.5u ng=10     ; matched to XM6P
+XM3P  xp vbn sp vss sg13_lv_nmos w=176u l=0.5u ng=176    ; stacked pair, 80 units at half the gds
+XM6P  sp vbn vss vss sg13_lv_nmos w=176u l=0.5u ng=176    ; lower half of the stack
+XM3N  xn vbn sn vss sg13_lv_nmos w=176u l=0.5u ng=176    ; matched to XM3P
+XM6N  sn vbn vss vss sg13_lv_nmos w=176u l=0.5u ng=176    ; matched to XM6P
 
 * shunt M2 on vss
 XM2P  outp xp vss vss sg13_lv_nmos w=40u l=0.3u ng=4      ; gm2 3.4 mS at 250 uA, low density keeps X low
 XM2N  outn xn vss vss sg13_lv_nmos w=40u l=0.3u ng=4      ; matched to XM2P
 
 * output sources
-XM4P  outp vbp vdd vdd sg13_lv_pmos w=720u l=0.5u ng=72   ; 180 units of 2.5 uA for I1 + I2
-XM4N  outn vbp vdd vdd sg13_lv_pmos w=720u l=0.5u ng=72   ; matched to XM4P
+XM4P  outp vbp vdd vdd sg13_lv_pmos w=720u l=0.5u ng=180  ; 180 units of 2.5 uA for I1 + I2
+XM4N  outn vbp vdd vdd sg13_lv_pmos w=720u l=0.5u ng=180  ; matched to XM4P
 
 * C1 from the output to X
-XC1P  outp xp s0 s1 s2 s3 vss ssf_p_array wu=5.05u wsw=2u cbp=2f    ; 54 fF units, 0.86 pF at code 0
-XC1N  outn xn s0 s1 s2 s3 vss ssf_p_array wu=5.05u wsw=2u cbp=2f
+XC1P  outp xp s0 s1 s2 s3 vss ssf_p_array wu=4.73u wsw=2u cbp=2f    ; 54 fF units, 0.86 pF at code 0
+XC1N  outn xn s0 s1 s2 s3 vss ssf_p_array wu=4.73u wsw=2u cbp=2f
 
 * C2 from the output to ground
-XC2P  outp vss s0 s1 s2 s3 vss ssf_p_array wu=8.5u wsw=3u cbp=4f    ; 147 fF units, 2.35 pF plus parasitics at code 0
-XC2N  outn vss s0 s1 s2 s3 vss ssf_p_array wu=8.5u wsw=3u cbp=4f
+XC2P  outp vss s0 s1 s2 s3 vss ssf_p_array wu=9.23u wsw=3u cbp=4f    ; 147 fF units, 2.35 pF plus parasitics at code 0
+XC2N  outn vss s0 s1 s2 s3 vss ssf_p_array wu=9.23u wsw=3u cbp=4f
 
 * CZ from the output to the input, in parallel with Cgs of M1
 XCZP  outp inp s0 s1 s2 s3 vss ssf_p_array wu=1.14u wsw=1u cbp=0.5f ; 5 fF units, zero near 1 GHz

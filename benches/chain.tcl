@@ -1,0 +1,286 @@
+# =============================================================================
+# chain.tcl    trim, tone, image and AC of the whole chain
+# =============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+
+set root [file dirname $here]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "chain: $name is not set, run through signoff"
+        exit 2
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set cosim [file join $root build cosim maulband_trim_cosim.so]
+cd $env(SIGNOFF_DIR)
+
+# -----------------------------------------------------------------------------
+# Schedule of the trim transient (seconds)
+# -----------------------------------------------------------------------------
+
+# The search ends at most 2.1 us after the start edge, so the found code has
+# settled for 300 ns before the 250 MHz gain is read at 2.9 us.
+set t_start      400e-9
+set t_gain       2.9e-6
+set t_test_fall  3.0e-6
+set t_tone       3.3e-6
+set t_end        3.46e-6
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+proc spiceinit {} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set channel [open .spiceinit w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ng_nomodcheck"
+    foreach library {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
+        puts $channel "osdi [file join $models $library]"
+    }
+    close $channel
+}
+
+proc deck_head {title} {
+    global root
+    return "$title
+.include $::env(SIGNOFF_HEADER)
+.include $::env(SIGNOFF_NETLIST)
+.include [file join $root benches fixtures.sp]
+.include [file join $root cells maulband.sp]
+Vdd    vdd 0 {vdd}
+Xdut   vdd 0 inp inn outp outn en test cap0 cap1 cap2 cap3 cmp maulband
+Xload  outp outn mixer_load
+Xlegs  sp sn inp inn dac_legs
+Xen    en_s en logic_pin
+Xtest  test_s test logic_pin
+.options method=gear reltol=1e-4
+"
+}
+
+# code from sources, as the logic would hold it
+proc code_sources {code} {
+    set lines ""
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        append lines "Vcode$bit code_s$bit 0 $level\nXcode$bit code_s$bit cap$bit logic_pin\n"
+    }
+    return $lines
+}
+
+proc run_deck {name text} {
+    set channel [open $name.sp w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
+        error "chain: ngspice failed on $name.sp ($message), see $name.log"
+    }
+    set channel [open $name.log r]
+    set log [read $channel]
+    close $channel
+    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix}} {
+        if {[regexp -line "^.*$pattern.*$" $log line]} {
+            error "chain: $name.sp: $line"
+        }
+    }
+}
+
+proc differential {data positive negative} {
+    set y {}
+    foreach p [measure::column $data $positive] n [measure::column $data $negative] {
+        lappend y [expr {$p - $n}]
+    }
+    return $y
+}
+
+proc level {data name t} {
+    set value [measure::interpolate [measure::column $data time] [measure::column $data $name] $t]
+    return [expr {$value > $::vdd / 2 ? 1 : 0}]
+}
+
+# -----------------------------------------------------------------------------
+# Trim transient, then tone and image on the held code
+# -----------------------------------------------------------------------------
+
+proc trim_deck {} {
+    global vdd cosim t_start t_test_fall t_end
+    set fall [expr {$t_test_fall + 0.1e-9}]
+    set start_end [expr {$t_start + 200e-9}]
+    # tester tone 0.3 Vppd at 250 MHz, then DAC tone and image 0.15 Vppd each
+    set tester "0.075 * sin(2 * pi * 250e6 * time) * (time < $t_test_fall)"
+    set dac "(0.0375 * sin(2 * pi * 25e6 * time) + 0.0375 * sin(2 * pi * 975e6 * time)) * (time >= $t_test_fall)"
+    return "[deck_head "chain: trim on the 250 MHz tone, then a tone and image"]
+Bsp    sp 0 v = 0.8 + $tester + $dac
+Bsn    sn 0 v = 0.8 - ($tester) - ($dac)
+Ven    en_s   0 pwl(0 0 10n 0 10.1n {vdd})
+Vtest  test_s 0 pwl(0 {vdd} $t_test_fall {vdd} $fall 0)
+
+* tester logic, 100 ohm sources with real edges
+Vclk   clk_s   0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
+Vrst   rst_s   0 pwl(0 0 150n 0 150.1n {vdd})
+Vstart start_s 0 pwl(0 0 $t_start 0 [expr {$t_start + 0.1e-9}] {vdd} $start_end {vdd} [expr {$start_end + 0.1e-9}] 0)
+Xclk   clk_s   clk   logic_pin
+Xrst   rst_s   rst_n logic_pin
+Xstart start_s start logic_pin
+Rload  load     0 100
+Rcin3  code_in3 0 100
+Rcin2  code_in2 0 100
+Rcin1  code_in1 0 100
+Rcin0  code_in0 0 100
+
+* trim logic; every bridge states its delay
+.model trim_in    adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
+.model trim_out   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
+.model trim_logic d_cosim simulation=\"$cosim\" delay=100p
+abridge_in \[clk rst_n test start load code_in3 code_in2 code_in1 code_in0 cmp\]
++ \[clk_d rst_n_d test_d start_d load_d code_in3_d code_in2_d code_in1_d code_in0_d cmp_d\] trim_in
+atrim \[clk_d rst_n_d test_d start_d load_d code_in3_d code_in2_d code_in1_d code_in0_d cmp_d\]
++ \[code3_d code2_d code1_d code0_d done_d range_low_d range_high_d\] trim_logic
+abridge_out \[code3_d code2_d code1_d code0_d done_d range_low_d range_high_d\]
++ \[code_o3 code_o2 code_o1 code_o0 done range_low range_high\] trim_out
+Rcode3 code_o3 cap3 100
+Rcode2 code_o2 cap2 100
+Rcode1 code_o1 cap1 100
+Rcode0 code_o0 cap0 100
+.control
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(outp) v(outn) v(cap0) v(cap1) v(cap2) v(cap3) v(done) v(range_low) v(range_high) v(cmp)
+tran 50p $t_end 0 50p
+wrdata trim.txt v(inp) v(inn) v(outp) v(outn) v(cap0) v(cap1) v(cap2) v(cap3) v(done) v(range_low) v(range_high) v(cmp)
+.endc
+.end"
+}
+
+# -----------------------------------------------------------------------------
+# AC at the found code and at both ends of the range
+# -----------------------------------------------------------------------------
+
+proc ac_deck {code} {
+    return "[deck_head "chain: AC response at code $code"]
+Vsp    sp 0 dc 0.8 ac 0.5
+Vsn    sn 0 dc 0.8 ac -0.5
+Ven    en_s   0 {vdd}
+Vtest  test_s 0 0
+[code_sources $code]
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 100 1meg 3g
+let pins = v(inp) - v(inn)
+let source = v(sp) - v(sn)
+let out = v(outp) - v(outn)
+let h = out / pins
+let hs = out / source
+wrdata ac$code.txt real(h) imag(h) real(hs) imag(hs)
+.endc
+.end"
+}
+
+proc ac_figures {code} {
+    set data [measure::read_wrdata ac$code.txt]
+    set f [measure::column $data frequency]
+    set gain [measure::gain_db [measure::column $data real(h)] [measure::column $data imag(h)]]
+    set source_gain [measure::gain_db [measure::column $data real(hs)] [measure::column $data imag(hs)]]
+    set reference [lindex $gain 0]
+    set cutoff [measure::cutoff $f $gain $reference 3.0]
+    lassign [measure::extremes $f $gain [lindex $f 0] [expr {0.8 * $cutoff}]] high low
+    lassign [measure::extremes $f $gain 750e6 2e9] stop_high stop_low
+    return [dict create cutoff $cutoff ripple [expr {$high - $low}] \
+        rejection [expr {$reference - $stop_high}] \
+        gain250 [measure::value_at $f $gain 250e6] \
+        source_gain25 [measure::value_at $f $source_gain 25e6]]
+}
+
+# -----------------------------------------------------------------------------
+# HD3 at 0.3 Vppd differential output and 25 MHz
+# -----------------------------------------------------------------------------
+
+proc hd3_deck {code amplitude} {
+    set leg [expr {$amplitude / 2}]
+    return "[deck_head "chain: 25 MHz tone at 0.3 Vppd output, code $code"]
+Vsp    sp 0 dc 0.8 sin(0.8 $leg 25meg)
+Vsn    sn 0 dc 0.8 sin(0.8 -$leg 25meg)
+Ven    en_s   0 {vdd}
+Vtest  test_s 0 0
+[code_sources $code]
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 0.1n 460n 0 0.1n
+wrdata hd3.txt v(outp) v(outn)
+.endc
+.end"
+}
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+proc main {} {
+    global cosim t_gain t_test_fall t_tone t_end
+    if {![file exists $cosim]} {
+        error "chain: no d_cosim library $cosim, run make cosim"
+    }
+    spiceinit
+
+    run_deck trim [trim_deck]
+    set data [measure::read_wrdata trim.txt]
+    set t [measure::column $data time]
+    set code 0
+    for {set bit 0} {$bit < 4} {incr bit} {
+        incr code [expr {[level $data v(cap$bit) $t_gain] << $bit}]
+    }
+    set done [level $data v(done) $t_gain]
+    set range_low [level $data v(range_low) $t_gain]
+    set range_high [level $data v(range_high) $t_gain]
+    set pins [differential $data v(inp) v(inn)]
+    set out [differential $data v(outp) v(outn)]
+    set gain_window_end [expr {$t_gain + 80e-9}]
+    set trim_gain [expr {20 * log10([measure::tone $t $out 250e6 $t_gain $gain_window_end] / [measure::tone $t $pins 250e6 $t_gain $gain_window_end])}]
+    set tone_in [measure::tone $t $pins 25e6 $t_tone $t_end]
+    set image_in [measure::tone $t $pins 975e6 $t_tone $t_end]
+    set tone_out [measure::tone $t $out 25e6 $t_tone $t_end]
+    set image_out [measure::tone $t $out 975e6 $t_tone $t_end]
+    set image_rejection [expr {20 * log10($tone_out / $image_out) - 20 * log10($tone_in / $image_in)}]
+
+    foreach ac_code [lsort -unique -integer [list $code 0 15]] {
+        run_deck ac$ac_code [ac_deck $ac_code]
+        set ac($ac_code) [ac_figures $ac_code]
+    }
+    set found $ac($code)
+
+    # differential peak at the source for 0.15 V peak (0.3 Vppd) at the output
+    set amplitude [expr {0.15 / pow(10, [dict get $found source_gain25] / 20)}]
+    run_deck hd3 [hd3_deck $code $amplitude]
+    set data [measure::read_wrdata hd3.txt]
+    set t [measure::column $data time]
+    set out [differential $data v(outp) v(outn)]
+    set fundamental [measure::tone $t $out 25e6 300e-9 460e-9]
+    set third [measure::tone $t $out 75e6 300e-9 460e-9]
+
+    measure::figure found_code $code
+    measure::figure done $done
+    measure::figure range_low $range_low
+    measure::figure range_high $range_high
+    measure::figure image_rejection_db $image_rejection
+    measure::figure cutoff_mhz [expr {[dict get $found cutoff] / 1e6}]
+    measure::figure ripple_db [dict get $found ripple]
+    measure::figure rejection_db [dict get $found rejection]
+    measure::figure hd3_dbc [expr {20 * log10($third / $fundamental)}]
+    measure::figure output_vppd [expr {2 * $fundamental}]
+    measure::figure cutoff_code0_mhz [expr {[dict get $ac(0) cutoff] / 1e6}]
+    measure::figure cutoff_code15_mhz [expr {[dict get $ac(15) cutoff] / 1e6}]
+    measure::figure trim_gain_250_db $trim_gain
+    measure::figure ac_gain_250_db [dict get $found gain250]
+    measure::figure trim_gain_error_db [expr {$trim_gain - [dict get $found gain250]}]
+}
+
+if {[catch main message]} {
+    puts stderr $message
+    exit 1
+}

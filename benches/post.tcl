@@ -1,0 +1,114 @@
+# =============================================================================
+# post.tcl    figures of the plain testbenches from their data
+# =============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+namespace eval post {}
+
+proc post::dc {} {
+    set data [measure::read_wrdata dc.txt]
+    set t [measure::column $data time]
+    set t1 [lindex $t end]
+    set t0 [expr {$t1 - 100e-9}]
+    foreach {name vector} {outp v(outp) outn v(outn) inp v(inp) inn v(inn) fp v(xdut.fp) fn v(xdut.fn)} {
+        set $name [measure::mean $t [measure::column $data $vector] $t0 $t1]
+    }
+    measure::figure offset_mv [expr {1e3 * ($outp - $outn)}]
+    measure::figure cm_shift_mv [expr {1e3 * (($fp + $fn) - ($inp + $inn)) / 2}]
+    measure::figure out_cm_mv [expr {1e3 * ($outp + $outn) / 2}]
+}
+
+proc post::power {} {
+    set data [measure::read_wrdata power.txt]
+    set t [measure::column $data time]
+    set current [measure::mean $t [measure::column $data i(vdd)] 200e-9 400e-9]
+    measure::figure idd_ma [expr {-1e3 * $current}]
+    measure::figure pwr_mw [expr {-1e3 * $current * $::env(SIGNOFF_VDD)}]
+}
+
+proc post::pd {} {
+    set data [measure::read_wrdata pd.txt]
+    set t [measure::column $data time]
+    set t1 [lindex $t end]
+    set current [measure::mean $t [measure::column $data i(vdd)] [expr {$t1 - 1e-6}] $t1]
+    measure::figure idd_ua [expr {-1e6 * $current}]
+}
+
+# 20 mV step at 300 ns, settling to 1% of the output step
+proc post::step {} {
+    set data [measure::read_wrdata step.txt]
+    set t [measure::column $data time]
+    set y {}
+    foreach p [measure::column $data v(outp)] n [measure::column $data v(outn)] {
+        lappend y [expr {$p - $n}]
+    }
+    set t1 [lindex $t end]
+    set before [measure::mean $t $y 250e-9 300e-9]
+    set after [measure::mean $t $y [expr {$t1 - 20e-9}] $t1]
+    set size [expr {abs($after - $before)}]
+    if {$size < 1e-3} {
+        error "post: output step of [expr {$size * 1e3}] mV, the filter did not pass the step"
+    }
+    measure::figure settle_ns [expr {1e9 * [measure::settle_time $t $y $after [expr {0.01 * $size}] 300e-9]}]
+    measure::figure step_gain [expr {$size / 20e-3}]
+}
+
+# 25 MHz tone, enable edge at 100 ns, within 0.5 dB (5.9%) of the settled tone
+proc post::wake {} {
+    set data [measure::read_wrdata wake.txt]
+    set t [measure::column $data time]
+    set y {}
+    foreach p [measure::column $data v(outp)] n [measure::column $data v(outn)] {
+        lappend y [expr {$p - $n}]
+    }
+    set t1 [lindex $t end]
+    set period 40e-9
+    set amplitude [measure::tone $t $y 25e6 [expr {$t1 - $period}] $t1]
+    if {$amplitude < 10e-3} {
+        error "post: settled tone of [expr {$amplitude * 1e3}] mV, the filter did not wake"
+    }
+    set tolerance [expr {(pow(10, 0.5 / 20) - 1) * $amplitude}]
+    measure::figure wake_ns [expr {1e9 * [measure::periodic_settle $t $y $period $tolerance 100e-9]}]
+    measure::figure wake_amplitude_mv [expr {1e3 * $amplitude}]
+}
+
+# 200 MHz tone at 0.3 Vppd output, gain in the last 100 ns against the AC gain
+proc post::fullscale {} {
+    set ac [measure::read_wrdata fullscale_ac.txt]
+    set small [lindex [measure::column $ac gain] 0]
+    set data [measure::read_wrdata fullscale.txt]
+    set t [measure::column $data time]
+    set out {}
+    set source {}
+    foreach p [measure::column $data v(outp)] n [measure::column $data v(outn)] \
+            sp [measure::column $data v(sp)] sn [measure::column $data v(sn)] {
+        lappend out [expr {$p - $n}]
+        lappend source [expr {$sp - $sn}]
+    }
+    set output [measure::tone $t $out 200e6 100e-9 200e-9]
+    set large [expr {$output / [measure::tone $t $source 200e6 100e-9 200e-9]}]
+    measure::figure compression_db [expr {20 * log10($small / $large)}]
+    measure::figure output_vppd [expr {2 * $output}]
+}
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+if {$argc != 1 || [info procs post::[lindex $argv 0]] eq {}} {
+    puts stderr "usage: tclsh post.tcl dc|power|pd|step|wake|fullscale"
+    exit 2
+}
+if {[info exists env(SIGNOFF_DIR)]} {
+    cd $env(SIGNOFF_DIR)
+}
+if {[catch {post::[lindex $argv 0]} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,86 @@
+=====================
+maulband design review
+=====================
+
+1 Result
+========
+
+The plan was reviewed before any circuit was drawn, from the specification
+and the plan alone, by working concrete cases through it by hand. Each
+finding below changed the plan. No limit of the specification was eased.
+The table gives the failing case, its severity, the fix, and the test or run
+that covers it. A later part that brings its covering test is named as such.
+
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| #  | Failing case                                 | Severity | Fix                                          | Covered by                                   |
++====+==============================================+==========+==============================================+==============================================+
+| 1  | DC-coupled rectifiers read 1 mV of common    | blocking | Both rectifiers AC-coupled onto one shared   | ``detector`` bench, row                      |
+|    | mode difference as 0.3 dB of amplitude, so   |          | bias                                         | ``detector_common_mode`` (tones 50 mV apart  |
+|    | the trim lands on code 0 at ss_cold          |          |                                              | in DC level); ``trimmed_cutoff``             |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 2  | The 0.3 Vppd trim tone at 250 MHz overdrives | blocking | Test-mode rppd attenuator across the pins,   | ``chain`` prints the trim-transient gain     |
+|    | ssf_p, about 3 dB of compression             |          | divider taps after it                        | against the AC gain, row                     |
+|    |                                              |          |                                              | ``trim_compression`` (0.2 dB)                |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 3  | Detector offset of a source-coupled          | serious  | Active rectifiers with a matched gain of     | detector mismatch run with the chain, with   |
+|    | rectifier is 2.6 to 6% of cut-off at one     |          | about 4, budget in mV at the comparator      | the model step (pending)                     |
+|    | sigma                                        |          |                                              |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 4  | Code 0 covers only -23%, a slow die lands    | serious  | Steps of 1/16 of the code-0 capacitance      | ``chain`` prints ``cutoff_code0_mhz`` and    |
+|    | below 225 MHz with no flag                   |          | (1.94 to 1), code 0 well above 250 MHz       | ``cutoff_code15_mhz``; ``trimmed_cutoff``    |
+|    |                                              |          |                                              | at ss_cold                                   |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 5  | A comparator that never trips walks to 16,   | serious  | Loop while lo < hi, never apply 16, flags    | ``logic`` bench, thresholds 0 to 16 and cmp  |
+|    | which a 4-bit register holds as code 0       |          | ``range_high`` and ``range_low``             | stuck at each level                          |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 6  | Reset leaves the code register unknown       | blocking | ``rst_n`` loads code 6, an aborted search    | ``reset`` test, ``logic`` bench case with    |
+|    |                                              |          | restores the code held before it             | ``test`` dropped mid-search                  |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 7  | A kick-start on the enable edge alone leaves | blocking | Level-sensing start-up that injects while    | ``startup`` bench: enable edge, 5 ns         |
+|    | the bias dead after a slow supply ramp with  |          | ``en`` is high and the current is low        | enable-low pulses, 10 us ramp with ``en``    |
+|    | ``en`` high                                  |          |                                              | high                                         |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 8  | In power-down the ssf_n loop drives M2 to    | blocking | PMOS headers on the ssf_n M2 sources and the | ``pd`` bench at ff_hot                       |
+|    | feed the sink leakage, 1.2 uA                |          | buffer drains, off in power-down             |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 9  | Conductance at node X of ssf_p lowers Q from | serious  | Follower cascode (gate on vss) and a stacked | ``ripple``, ``stability`` (code 0)           |
+|    | 1.70 to 1.39, ripple 1.08 dB                 |          | sink at X                                    |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 10 | Headroom worked at the wrong swing leaves    | serious  | Levels worked at 100 mV peak, M2 of ssf_n at | ``hd3`` at every corner, crossing runs       |
+|    | M4 and M1 of ssf_n 0.11 V at ss_cold         |          | low density to hold X high                   |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 11 | The zero capacitor of ssf_n has no room      | serious  | gm2 = 2 gm1 in ssf_n                         | model fits of fz at codes 0 and 15 (pending) |
+|    | beside Cgs of M1                             |          |                                              |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 12 | MIM area omits the dummy rings               | minor    | Budget raised to about 31,000 um2            | area figure of the drawn biquad (pending)    |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 13 | Power-down bench with the gate netlist needs | minor    | Start from the power-down state, long        | ``pd`` bench run time in CI                  |
+|    | 50 us of simulated time                      |          | maximum step                                 |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+
+2 Second reading
+================
+
+A second reading of the plan raised five more cases. They are kept here in
+the same form, with what the first circuits showed.
+
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| #  | Failing case                                 | Severity | Fix or reason for none                       | Covered by                                   |
++====+==============================================+==========+==============================================+==============================================+
+| 14 | A full-scale tone at 200 MHz needs about     | serious  | None yet. The current that M2 of ssf_p must  | ``fullscale`` bench, row                     |
+|    | 0.4 mA peak into C2 of ssf_p, more than the  |          | supply is set by the filter (gm2/C2 is       | ``fullscale_compression``, listed as missed  |
+|    | bias of M2, so the section compresses while  |          | w0/Q), so M2 needs gm/Id below 8, which      |                                              |
+|    | every small-signal row passes                |          | raises node X into the follower's headroom   |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 15 | Offset of the rectifier gain stage ahead of  | serious  | AC coupling after the gain stage as well     | detector mismatch run (pending)              |
+|    | the trip is not in the trim budget           |          |                                              |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 16 | Trimming again at each corner hides the      | serious  | Trim at 27 C and 1.2 V, then measure at the  | corner chain runs (pending)                  |
+|    | drift after a production trim                |          | corner's supply and temperature              |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 17 | ``load`` sampled on ``clk`` does nothing in  | serious  | ``load`` is synchronous and needs two rising | ``logic`` bench: load after reset under the  |
+|    | a radio that ties ``clk`` low                |          | edges of ``clk``, stated in the pin table    | rule, and with ``clk`` stopped               |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 18 | ssf_p has no room for a switched CZ beside   | serious  | Zero of ssf_p lowered to about 1 GHz, so     | ``rejection`` at codes 0 and 15 (printed     |
+|    | Cgs of M1                                    |          | the switched part of CZ' has room            | by ``chain``)                                |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+

@@ -6,15 +6,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 
 set root [file dirname $here]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "chain: $name is not set, run through signoff"
-        exit 2
-    }
-}
-set vdd $env(SIGNOFF_VDD)
 set cosim [file join $root build cosim maulband_trim_cosim.so]
-cd $env(SIGNOFF_DIR)
 
 # -----------------------------------------------------------------------------
 # Schedule of the trim transient (seconds)
@@ -95,9 +87,27 @@ proc differential {data positive negative} {
     return $y
 }
 
-proc level {data name t} {
+proc level {data name t vdd} {
     set value [measure::interpolate [measure::column $data time] [measure::column $data $name] $t]
-    return [expr {$value > $::vdd / 2 ? 1 : 0}]
+    return [expr {$value > $vdd / 2 ? 1 : 0}]
+}
+
+proc found_code {data t vdd} {
+    set code 0
+    for {set bit 0} {$bit < 4} {incr bit} {
+        incr code [expr {[level $data v(cap$bit) $t $vdd] << $bit}]
+    }
+    return $code
+}
+
+# gain in dB from the pins to the output of one tone over [t0, t1]
+proc tone_gain {t pins out freq t0 t1} {
+    return [expr {20 * log10([measure::tone $t $out $freq $t0 $t1] / [measure::tone $t $pins $freq $t0 $t1])}]
+}
+
+# tone-to-image ratio at the output less the same ratio at the pins
+proc image_rejection {t pins out t0 t1} {
+    return [expr {[tone_gain $t $pins $out 25e6 $t0 $t1] - [tone_gain $t $pins $out 975e6 $t0 $t1]}]
 }
 
 # -----------------------------------------------------------------------------
@@ -105,7 +115,7 @@ proc level {data name t} {
 # -----------------------------------------------------------------------------
 
 proc trim_deck {} {
-    global vdd cosim t_start t_test_fall t_end
+    global cosim t_start t_test_fall t_end
     set fall [expr {$t_test_fall + 0.1e-9}]
     set start_end [expr {$t_start + 200e-9}]
     # tester tone 0.3 Vppd at 250 MHz, then DAC tone and image 0.15 Vppd each
@@ -222,31 +232,30 @@ wrdata hd3.txt v(outp) v(outn)
 # -----------------------------------------------------------------------------
 
 proc main {} {
-    global cosim t_gain t_test_fall t_tone t_end
+    global env cosim t_gain t_test_fall t_tone t_end
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            error "chain: $name is not set, run through signoff"
+        }
+    }
+    set vdd $env(SIGNOFF_VDD)
     if {![file exists $cosim]} {
         error "chain: no d_cosim library $cosim, run make cosim"
     }
+    cd $env(SIGNOFF_DIR)
     spiceinit
 
     run_deck trim [trim_deck]
     set data [measure::read_wrdata trim.txt]
     set t [measure::column $data time]
-    set code 0
-    for {set bit 0} {$bit < 4} {incr bit} {
-        incr code [expr {[level $data v(cap$bit) $t_gain] << $bit}]
-    }
-    set done [level $data v(done) $t_gain]
-    set range_low [level $data v(range_low) $t_gain]
-    set range_high [level $data v(range_high) $t_gain]
+    set code [found_code $data $t_gain $vdd]
+    set done [level $data v(done) $t_gain $vdd]
+    set range_low [level $data v(range_low) $t_gain $vdd]
+    set range_high [level $data v(range_high) $t_gain $vdd]
     set pins [differential $data v(inp) v(inn)]
     set out [differential $data v(outp) v(outn)]
-    set gain_window_end [expr {$t_gain + 80e-9}]
-    set trim_gain [expr {20 * log10([measure::tone $t $out 250e6 $t_gain $gain_window_end] / [measure::tone $t $pins 250e6 $t_gain $gain_window_end])}]
-    set tone_in [measure::tone $t $pins 25e6 $t_tone $t_end]
-    set image_in [measure::tone $t $pins 975e6 $t_tone $t_end]
-    set tone_out [measure::tone $t $out 25e6 $t_tone $t_end]
-    set image_out [measure::tone $t $out 975e6 $t_tone $t_end]
-    set image_rejection [expr {20 * log10($tone_out / $image_out) - 20 * log10($tone_in / $image_in)}]
+    set trim_gain [tone_gain $t $pins $out 250e6 $t_gain [expr {$t_gain + 80e-9}]]
+    set image_rejection [image_rejection $t $pins $out $t_tone $t_end]
 
     foreach ac_code [lsort -unique -integer [list $code 0 15]] {
         run_deck ac$ac_code [ac_deck $ac_code]
@@ -280,7 +289,9 @@ proc main {} {
     measure::figure trim_gain_error_db [expr {$trim_gain - [dict get $found gain250]}]
 }
 
-if {[catch main message]} {
-    puts stderr $message
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr $message
+        exit 1
+    }
 }

@@ -38,3 +38,12 @@ logic-bench:
 
 logic-reset:
 	@$(TCLSH) tb/run_logic.tcl maulband_trim_reset_tb unknown_outputs
+
+# -----------------------------------------------------------------------------
+# OpenROAD flow of the trim logic
+# -----------------------------------------------------------------------------
+
+.PHONY: flow
+
+flow:
+	@$(TCLSH) flow/run_flow.tcl

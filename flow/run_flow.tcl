@@ -1,0 +1,181 @@
+#!/usr/bin/env tclsh
+# =============================================================================
+# run_flow.tcl    Trim logic through OpenROAD, timed at two corners
+# =============================================================================
+
+set root       [file normalize [file join [file dirname [info script]] ..]]
+set work       [file join $root build flow]
+set config     [file join $root flow config.mk]
+set sdc        [file join $root flow constraint.sdc]
+set netlist    [file join $work maulband_trim.final.v]
+set derate_pct 5
+
+proc fail {message} {
+    puts stderr "run_flow: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file exists $path]} { fail "missing $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The last match of a pattern in a log, as a list of its groups
+proc last_match {path pattern} {
+    set found {}
+    foreach line [split [read_text $path] "\n"] {
+        set groups [regexp -inline -- $pattern $line]
+        if {[llength $groups]} { set found [lrange $groups 1 end] }
+    }
+    if {![llength $found]} { fail "no line matching '$pattern' in $path" }
+    return $found
+}
+
+# -----------------------------------------------------------------------------
+# Flow
+# -----------------------------------------------------------------------------
+
+if {![info exists env(FLOW_HOME)]} { fail "FLOW_HOME is not set" }
+
+# Yosys's abc hangs with a long TMPDIR.
+set env(TMPDIR) /tmp
+file mkdir $work
+cd $work
+
+set make [list make -f [file join $env(FLOW_HOME) Makefile] \
+    DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=2]
+
+proc flow_variable {name} {
+    if {[catch {exec {*}$::make -s print-$name 2>@1} output]} { fail $output }
+    if {![regexp "(?n)^$name: (.*)\$" $output -> value]} {
+        fail "flow did not print $name"
+    }
+    return [string trim $value]
+}
+
+set results [flow_variable RESULTS_DIR]
+set logs    [flow_variable LOG_DIR]
+set fill    [flow_variable FILL_CELLS]
+set libs    [dict create slow [flow_variable SLOW_LIB_FILES] \
+                             fast [flow_variable FAST_LIB_FILES]]
+
+set flow_log [file join $work flow.log]
+set start [clock seconds]
+if {[catch {exec {*}$make clean_all >& $flow_log}]} {
+    fail "clean_all failed, see $flow_log"
+}
+if {[catch {exec {*}$make >>& $flow_log}]} {
+    puts stderr [exec tail -n 30 $flow_log]
+    fail "flow failed, see $flow_log"
+}
+puts stderr "run_flow: flow took [expr {[clock seconds] - $start}] s"
+
+# -----------------------------------------------------------------------------
+# Routing violations
+# -----------------------------------------------------------------------------
+
+set route_log [file join $logs 5_2_route.log]
+set drc_count [last_match $route_log {Number of violations = (\d+)\.}]
+set antenna_count [last_match $route_log {ANT-0002\] Found (\d+) net violations}]
+
+# -----------------------------------------------------------------------------
+# Timing at each corner
+# -----------------------------------------------------------------------------
+
+set odb  [file join $results 6_final.odb]
+set spef [file join $results 6_final.spef]
+foreach path [list $odb $spef] {
+    if {![file exists $path]} { fail "missing $path" }
+}
+
+# Each corner gets a session of its own, so that no clock latency of one
+# corner leaks into the other.
+set early [expr {1.0 - $derate_pct / 100.0}]
+set late  [expr {1.0 + $derate_pct / 100.0}]
+foreach corner {slow fast} {
+    set script [file join $work sta_$corner.tcl]
+    set log    [file join $work sta_$corner.log]
+    set copy   [file join $work sta_$corner.sdc]
+    set channel [open $script w]
+    foreach lib [dict get $libs $corner] {
+        puts $channel [list read_liberty $lib]
+    }
+    puts $channel [list read_db $odb]
+    puts $channel [list read_sdc $sdc]
+    puts $channel {set_propagated_clock [all_clocks]}
+    puts $channel [list read_spef $spef]
+    foreach type {-cell_delay -net_delay} {
+        puts $channel [list set_timing_derate -early $type $early]
+        puts $channel [list set_timing_derate -late $type $late]
+    }
+    puts $channel {report_parasitic_annotation -report_unannotated}
+    puts $channel {check_setup -verbose}
+    puts $channel {puts "worst setup [worst_slack -max]"}
+    puts $channel {puts "worst hold [worst_slack -min]"}
+    puts $channel {report_checks -path_delay max -digits 3}
+    puts $channel {report_checks -path_delay min -digits 3}
+    puts $channel [list write_sdc $copy]
+    if {$corner eq "slow"} {
+        puts $channel [list write_verilog -include_pwr_gnd -remove_cells $fill $netlist]
+    }
+    close $channel
+
+    file delete $copy
+    if {[catch {exec openroad -no_init -no_splash -exit $script >& $log}]} {
+        fail "timing at $corner failed, see $log"
+    }
+
+    set unannotated [last_match $log {^Found (\d+) unannotated drivers}]
+    if {$unannotated != 0} { fail "$unannotated drivers without parasitics at $corner" }
+
+    foreach check {setup hold} {
+        set slack [last_match $log "^worst $check (\\S+)\$"]
+        if {![string is double -strict $slack] || abs($slack) > 1e6} {
+            fail "no constrained $check path at $corner"
+        }
+        dict set slacks $check $corner $slack
+    }
+
+    # Read the derates back from the session, where a type flag that is
+    # missing stands for both cells and nets.
+    foreach line [split [read_text $copy] "\n"] {
+        if {![string match "set_timing_derate *" $line]} continue
+        if {![string is double -strict [lindex $line end]]} continue
+        set types {}
+        foreach flag {-cell_delay -net_delay} {
+            if {$flag in $line} { lappend types $flag }
+        }
+        if {![llength $types]} { set types {-cell_delay -net_delay} }
+        foreach side {-early -late} {
+            if {$side ni $line} continue
+            foreach type $types { dict set derates $corner $type $side [lindex $line end] }
+        }
+    }
+    foreach type {-cell_delay -net_delay} {
+        foreach side {-early -late} {
+            if {![dict exists $derates $corner $type $side]} {
+                fail "no $side $type derate at $corner"
+            }
+        }
+        set applied [expr {min(1.0 - [dict get $derates $corner $type -early],
+                               [dict get $derates $corner $type -late] - 1.0)}]
+        lappend applied_pct [expr {100.0 * $applied}]
+    }
+}
+
+if {![file exists $netlist]} { fail "missing $netlist" }
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+puts "router_violations = [expr {$drc_count + $antenna_count}]"
+foreach check {setup hold} {
+    foreach corner {slow fast} {
+        puts [format "%s_slack_%s_ns = %.3f" $check $corner [dict get $slacks $check $corner]]
+    }
+}
+puts [format "derate_pct = %.3g" [tcl::mathfunc::min {*}$applied_pct]]

@@ -33,20 +33,8 @@ export CORE_AREA                = 20 20 120 120
 export PLACE_DENSITY            = 0.6
 
 # The platform tracks miss the cell pin grid, which made pin access and
-# detailed routing three times slower. The flow takes tracks only from a
-# script, so this one is written into the work folder at every parse.
-define TRACKS
-make_tracks Metal1    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
-make_tracks Metal2    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
-make_tracks Metal3    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
-make_tracks Metal4    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
-make_tracks Metal5    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
-make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
-make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0
-endef
-$(shell mkdir -p $(WORK_HOME))
-$(file >$(WORK_HOME)/make_tracks.tcl,$(TRACKS))
-export MAKE_TRACKS              = $(WORK_HOME)/make_tracks.tcl
+# detailed routing three times slower.
+export MAKE_TRACKS              = $(ROOT)/flow/make_tracks.tcl
 
 # -----------------------------------------------------------------------------
 # Clock tree

@@ -4,12 +4,45 @@
 
 NGSPICE   ?= ngspice
 TCLSH     ?= tclsh
+SIGNOFF   ?= signoff
+CONFIGS   := $(wildcard signoff/*.toml)
 
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/maulband_trim_cosim.so
 COSIM_RTL := rtl/maulband_trim.sv rtl/maulband_trim_cosim.sv
 
-.PHONY: cosim logic-bench logic-reset
+.PHONY: all cosim logic-bench logic-reset tests check
+
+# -----------------------------------------------------------------------------
+# Main job: the typical chain
+# -----------------------------------------------------------------------------
+
+all: cosim
+	$(SIGNOFF) sim signoff/maulband.toml chain --corner tt
+	@cat build/signoff/maulband.sim.chain/spec/table.md
+
+# -----------------------------------------------------------------------------
+# Checks run by CI
+# -----------------------------------------------------------------------------
+
+# Own tests of the measurement code, then every sign-off configuration. The
+# pending list is printed first so that every open row is seen in the log.
+tests:
+	@for test in tests/test_*.tcl; do \
+	    $(TCLSH) $$test > build/$$(basename $$test .tcl).log 2>&1; \
+	    tail -1 build/$$(basename $$test .tcl).log; \
+	    grep -q "Failed	0$$" build/$$(basename $$test .tcl).log || exit 1; \
+	done
+
+check: cosim
+	@mkdir -p build
+	@$(MAKE) -s tests
+	@echo "Pending rows (signoff/pending):"
+	@sed 's/^/    /' signoff/pending
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # d_cosim library

@@ -35,6 +35,94 @@ proc last_match {path pattern} {
 }
 
 # -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+proc route_violations {route_log} {
+    set drc_count [last_match $route_log {Number of violations = (\d+)\.}]
+    set antenna_count [last_match $route_log {ANT-0002\] Found (\d+) net violations}]
+    return [expr {$drc_count + $antenna_count}]
+}
+
+# Slacks and applied derate of one corner, from its session log and the SDC
+# the session wrote back
+proc corner_timing {corner log copy} {
+    set unannotated [last_match $log {^Found (\d+) unannotated drivers}]
+    if {$unannotated != 0} { fail "$unannotated drivers without parasitics at $corner" }
+
+    foreach check {setup hold} {
+        set slack [last_match $log "^worst $check (\\S+)\$"]
+        if {![string is double -strict $slack] || abs($slack) > 1e6} {
+            fail "no constrained $check path at $corner"
+        }
+        dict set timing $check $slack
+    }
+
+    # Read the derates back from the session, where a type flag that is
+    # missing stands for both cells and nets.
+    set derates {}
+    foreach line [split [read_text $copy] "\n"] {
+        if {![string match "set_timing_derate *" $line]} continue
+        if {![string is double -strict [lindex $line end]]} continue
+        set types {}
+        foreach flag {-cell_delay -net_delay} {
+            if {$flag in $line} { lappend types $flag }
+        }
+        if {![llength $types]} { set types {-cell_delay -net_delay} }
+        foreach side {-early -late} {
+            if {$side ni $line} continue
+            foreach type $types { dict set derates $type $side [lindex $line end] }
+        }
+    }
+    set applied_pct {}
+    foreach type {-cell_delay -net_delay} {
+        foreach side {-early -late} {
+            if {![dict exists $derates $type $side]} {
+                fail "no $side $type derate at $corner"
+            }
+        }
+        set applied [expr {min(1.0 - [dict get $derates $type -early],
+                               [dict get $derates $type -late] - 1.0)}]
+        lappend applied_pct [expr {100.0 * $applied}]
+    }
+    dict set timing derate_pct [tcl::mathfunc::min {*}$applied_pct]
+    return $timing
+}
+
+proc print_figures {violations timing netlist} {
+    if {![file exists $netlist]} { fail "missing $netlist" }
+
+    puts "router_violations = $violations"
+    foreach check {setup hold} {
+        foreach corner {slow fast} {
+            puts [format "%s_slack_%s_ns = %.3f" $check $corner [dict get $timing $corner $check]]
+        }
+    }
+    set applied_pct {}
+    foreach corner {slow fast} { lappend applied_pct [dict get $timing $corner derate_pct] }
+    puts [format "derate_pct = %.3g" [tcl::mathfunc::min {*}$applied_pct]]
+}
+
+# The tests read the files of a finished flow this way, without any tool.
+if {[lindex $argv 0] eq "--figures-only"} {
+    if {[llength $argv] != 3} {
+        fail "usage: tclsh flow/run_flow.tcl --figures-only WORKDIR ROUTE_LOG"
+    }
+    lassign $argv - work route_log
+    set violations [route_violations $route_log]
+    foreach corner {slow fast} {
+        set log  [file join $work sta_$corner.log]
+        set copy [file join $work sta_$corner.sdc]
+        dict set timing $corner [corner_timing $corner $log $copy]
+    }
+    print_figures $violations $timing [file join $work maulband_trim.final.v]
+    exit 0
+}
+if {[llength $argv]} {
+    fail "usage: tclsh flow/run_flow.tcl ?--figures-only WORKDIR ROUTE_LOG?"
+}
+
+# -----------------------------------------------------------------------------
 # Flow
 # -----------------------------------------------------------------------------
 
@@ -77,9 +165,7 @@ puts stderr "run_flow: flow took [expr {[clock seconds] - $start}] s"
 # Routing violations
 # -----------------------------------------------------------------------------
 
-set route_log [file join $logs 5_2_route.log]
-set drc_count [last_match $route_log {Number of violations = (\d+)\.}]
-set antenna_count [last_match $route_log {ANT-0002\] Found (\d+) net violations}]
+set violations [route_violations [file join $logs 5_2_route.log]]
 
 # -----------------------------------------------------------------------------
 # Timing at each corner
@@ -128,54 +214,7 @@ foreach corner {slow fast} {
         fail "timing at $corner failed, see $log"
     }
 
-    set unannotated [last_match $log {^Found (\d+) unannotated drivers}]
-    if {$unannotated != 0} { fail "$unannotated drivers without parasitics at $corner" }
-
-    foreach check {setup hold} {
-        set slack [last_match $log "^worst $check (\\S+)\$"]
-        if {![string is double -strict $slack] || abs($slack) > 1e6} {
-            fail "no constrained $check path at $corner"
-        }
-        dict set slacks $check $corner $slack
-    }
-
-    # Read the derates back from the session, where a type flag that is
-    # missing stands for both cells and nets.
-    foreach line [split [read_text $copy] "\n"] {
-        if {![string match "set_timing_derate *" $line]} continue
-        if {![string is double -strict [lindex $line end]]} continue
-        set types {}
-        foreach flag {-cell_delay -net_delay} {
-            if {$flag in $line} { lappend types $flag }
-        }
-        if {![llength $types]} { set types {-cell_delay -net_delay} }
-        foreach side {-early -late} {
-            if {$side ni $line} continue
-            foreach type $types { dict set derates $corner $type $side [lindex $line end] }
-        }
-    }
-    foreach type {-cell_delay -net_delay} {
-        foreach side {-early -late} {
-            if {![dict exists $derates $corner $type $side]} {
-                fail "no $side $type derate at $corner"
-            }
-        }
-        set applied [expr {min(1.0 - [dict get $derates $corner $type -early],
-                               [dict get $derates $corner $type -late] - 1.0)}]
-        lappend applied_pct [expr {100.0 * $applied}]
-    }
+    dict set timing $corner [corner_timing $corner $log $copy]
 }
 
-if {![file exists $netlist]} { fail "missing $netlist" }
-
-# -----------------------------------------------------------------------------
-# Figures
-# -----------------------------------------------------------------------------
-
-puts "router_violations = [expr {$drc_count + $antenna_count}]"
-foreach check {setup hold} {
-    foreach corner {slow fast} {
-        puts [format "%s_slack_%s_ns = %.3f" $check $corner [dict get $slacks $check $corner]]
-    }
-}
-puts [format "derate_pct = %.3g" [tcl::mathfunc::min {*}$applied_pct]]
+print_figures $violations $timing $netlist

@@ -7,7 +7,11 @@
 #   tclsh tb/run_logic.tcl maulband_trim_tb failures
 #   tclsh tb/run_logic.tcl maulband_trim_reset_tb unknown_outputs
 
+# The tests point LOGIC_BENCH_DIR and LOGIC_TIME_LIMIT at their own benches.
+set bench_dir  tb
 set time_limit 300
+if {[info exists env(LOGIC_BENCH_DIR)]} { set bench_dir  $env(LOGIC_BENCH_DIR) }
+if {[info exists env(LOGIC_TIME_LIMIT)]} { set time_limit $env(LOGIC_TIME_LIMIT) }
 
 proc fail {message} {
     puts stderr "run_logic: $message"
@@ -22,7 +26,7 @@ lassign $argv top figure
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-set sources [list tb/$top.sv rtl/maulband_trim.sv]
+set sources [list [file join $bench_dir $top.sv] rtl/maulband_trim.sv]
 foreach source $sources {
     if {![file readable $source]} {
         fail "missing source $source"

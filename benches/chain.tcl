@@ -168,12 +168,16 @@ wrdata trim.txt v(inp) v(inn) v(outp) v(outn) v(cap0) v(cap1) v(cap2) v(cap3) v(
 # AC at the found code and at both ends of the range
 # -----------------------------------------------------------------------------
 
-proc ac_deck {code} {
-    return "[deck_head "chain: AC response at code $code"]
+# In test mode the attenuator, divider and rectifiers load the path as they
+# do during the search, so that AC run is the reference for compression.
+proc ac_deck {code {test 0}} {
+    set name ac$code[expr {$test ? "_test" : ""}]
+    set level [expr {$test ? "{vdd}" : "0"}]
+    return "[deck_head "chain: AC response at code $code, test $test"]
 Vsp    sp 0 dc 0.8 ac 0.5
 Vsn    sn 0 dc 0.8 ac -0.5
 Ven    en_s   0 {vdd}
-Vtest  test_s 0 0
+Vtest  test_s 0 $level
 [code_sources $code]
 .control
 set wr_singlescale
@@ -185,13 +189,13 @@ let source = v(sp) - v(sn)
 let out = v(outp) - v(outn)
 let h = out / pins
 let hs = out / source
-wrdata ac$code.txt real(h) imag(h) real(hs) imag(hs)
+wrdata $name.txt real(h) imag(h) real(hs) imag(hs)
 .endc
 .end"
 }
 
-proc ac_figures {code} {
-    set data [measure::read_wrdata ac$code.txt]
+proc ac_figures {name} {
+    set data [measure::read_wrdata $name.txt]
     set f [measure::column $data frequency]
     set gain [measure::gain_db [measure::column $data real(h)] [measure::column $data imag(h)]]
     set source_gain [measure::gain_db [measure::column $data real(hs)] [measure::column $data imag(hs)]]
@@ -259,9 +263,11 @@ proc main {} {
 
     foreach ac_code [lsort -unique -integer [list $code 0 15]] {
         run_deck ac$ac_code [ac_deck $ac_code]
-        set ac($ac_code) [ac_figures $ac_code]
+        set ac($ac_code) [ac_figures ac$ac_code]
     }
     set found $ac($code)
+    run_deck ac${code}_test [ac_deck $code 1]
+    set test_gain [dict get [ac_figures ac${code}_test] gain250]
 
     # differential peak at the source for 0.15 V peak (0.3 Vppd) at the output
     set amplitude [expr {0.15 / pow(10, [dict get $found source_gain25] / 20)}]
@@ -286,7 +292,8 @@ proc main {} {
     measure::figure cutoff_code15_mhz [expr {[dict get $ac(15) cutoff] / 1e6}]
     measure::figure trim_gain_250_db $trim_gain
     measure::figure ac_gain_250_db [dict get $found gain250]
-    measure::figure trim_gain_error_db [expr {$trim_gain - [dict get $found gain250]}]
+    measure::figure ac_test_gain_250_db $test_gain
+    measure::figure trim_gain_error_db [expr {$trim_gain - $test_gain}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

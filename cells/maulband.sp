@@ -15,7 +15,7 @@ Xssfp   mp mn fp fn s0 s1 s2 s3 vbn vbp vdd vss        ssf_p
 Xbuffer fp fn outp outn vbn enb vdd vss                buffer
 
 * detector
-Xdiv    inp inn dp dn test vdd vss                     divider
+Xdiv    inp inn dp dn vcm test vdd vss                 divider
 Xrref   dp dn rref vcm vbn vbp test vdd vss            rectifier
 Xrout   fp fn rout vcm vbn vbp test vdd vss            rectifier
 Xcmp    rref rout cmp vbn vbp test vdd vss             comparator

@@ -65,7 +65,7 @@ test ac-cutoff {cut-off of the ideal filter within 0.2%} -body {
     set folder [makeDirectory ac_ideal]
     write_ac $folder 5 $::elliptic
     cd $folder
-    set figures [ac_figures 5]
+    set figures [ac_figures ac5]
     expr {abs([dict get $figures cutoff] / [exact_cutoff $::elliptic] - 1) < 2e-3}
 } -result 1
 
@@ -73,7 +73,7 @@ test ac-cutoff-scaled {every pole and zero at half the frequency halves the cut-
     set folder [makeDirectory ac_half]
     write_ac $folder 5 {{115e6 0.55 400e6} {120e6 1.7 500e6}}
     cd $folder
-    set half [dict get [ac_figures 5] cutoff]
+    set half [dict get [ac_figures ac5] cutoff]
     expr {abs($half / [exact_cutoff $::elliptic] - 0.5) < 2e-3}
 } -result 1
 
@@ -95,7 +95,7 @@ test ac-ripple-rejection {ripple and rejection of the ideal filter, 0.05 dB and 
     set folder [makeDirectory ac_ripple]
     write_ac $folder 5 $::elliptic
     cd $folder
-    set figures [ac_figures 5]
+    set figures [ac_figures ac5]
     lassign [exact_extremes $::elliptic 1.0086e6 [expr {0.8 * [exact_cutoff $::elliptic]}]] high low
     lassign [exact_extremes $::elliptic 750e6 2e9] stop_high stop_low
     list [expr {abs([dict get $figures ripple] - ($high - $low)) < 0.05}] \
@@ -105,7 +105,7 @@ test ac-ripple-rejection {ripple and rejection of the ideal filter, 0.05 dB and 
 
 test ac-missing {a missing AC file fails} -body {
     cd [makeDirectory ac_missing]
-    ac_figures 5
+    ac_figures ac5
 } -returnCodes error -match glob -result {*no data file*}
 
 # -----------------------------------------------------------------------------

@@ -12,8 +12,8 @@ XMIN testb test vss vss sg13_lv_nmos w=1u l=0.13u       ; drives the switch gate
 * --------------------------------------------------------------------
 * Shunt
 * --------------------------------------------------------------------
-XRP  inp sp vss rppd w=10u l=1.2u b=0                   ; 38 ohm
+XRP  inp sp vss rppd w=10u l=0.7u b=0                   ; 25 ohm, about 5 to 1 with the switch
 XMSW sp testb sn vdd sg13_lv_pmos w=80u l=0.13u ng=16   ; 60 ohm at the 0.8 V pin level
-XRN  sn inn vss rppd w=10u l=1.2u b=0                   ; 38 ohm
+XRN  sn inn vss rppd w=10u l=0.7u b=0                   ; 25 ohm
 
 .ends atten

@@ -34,7 +34,7 @@ XREF dp dn outr vcm vbn vbp test vdd 0 rectifier
 * The tone holds at -2 dB of aref for 300 ns while the couplings settle,
 * then rises by 2 dB per microsecond to +2 dB. The span covers the
 * attenuator spread, which moves the reference by about 1 dB at the corners.
-.param aref=0.024 vfcm=0.8 tramp=300n
+.param aref=0.0207 vfcm=0.8 tramp=300n
 .func gain_ramp() {pow(10, (2*min(max((time-tramp)/2u, 0), 1) - 1)/10)}
 Bfp fsp 0 V = vfcm + 0.5*aref*gain_ramp()*sin(2*3.14159265*fin*time)
 Bfn fsn 0 V = vfcm - 0.5*aref*gain_ramp()*sin(2*3.14159265*fin*time)

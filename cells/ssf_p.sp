@@ -8,7 +8,7 @@
 * Sixteen fixed units and 1, 2, 4, 8 switched units, so that C = C0 (1 + code/16).
 * The switches sit on the bot side, which is the lower-voltage node in each use.
 .subckt ssf_p_array top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
-XCF1  top bot cap_cmim w={wu} l={wu}
+XCF1  top bot cap_cmim w={wu} l={wu}                  ; unit, square, size set by the instance
 XCF2  top bot cap_cmim w={wu} l={wu}
 XCF3  top bot cap_cmim w={wu} l={wu}
 XCF4  top bot cap_cmim w={wu} l={wu}
@@ -26,20 +26,20 @@ XCF15 top bot cap_cmim w={wu} l={wu}
 XCF16 top bot cap_cmim w={wu} l={wu}
 
 * bit 0
-XC0A  top b0 cap_cmim w={wu} l={wu}
-XS0   b0 s0 bot vss sg13_lv_nmos w={wsw} l=0.13u
+XC0A  top b0 cap_cmim w={wu} l={wu}                   ; one unit, 1/16 of code 0
+XS0   b0 s0 bot vss sg13_lv_nmos w={wsw} l=0.13u       ; switch width scales with its units
 
 * bit 1
 XC1A  top b1 cap_cmim w={wu} l={wu}
 XC1B  top b1 cap_cmim w={wu} l={wu}
-XS1   b1 s1 bot vss sg13_lv_nmos w={2*wsw} l=0.13u
+XS1   b1 s1 bot vss sg13_lv_nmos w={2*wsw} l=0.13u     ; two units
 
 * bit 2
 XC2A  top b2 cap_cmim w={wu} l={wu}
 XC2B  top b2 cap_cmim w={wu} l={wu}
 XC2C  top b2 cap_cmim w={wu} l={wu}
 XC2D  top b2 cap_cmim w={wu} l={wu}
-XS2   b2 s2 bot vss sg13_lv_nmos w={4*wsw} l=0.13u ng=2
+XS2   b2 s2 bot vss sg13_lv_nmos w={4*wsw} l=0.13u ng=2 ; four units
 
 * bit 3
 XC3A  top b3 cap_cmim w={wu} l={wu}
@@ -50,7 +50,7 @@ XC3E  top b3 cap_cmim w={wu} l={wu}
 XC3F  top b3 cap_cmim w={wu} l={wu}
 XC3G  top b3 cap_cmim w={wu} l={wu}
 XC3H  top b3 cap_cmim w={wu} l={wu}
-XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
+XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4 ; eight units
 
 * bottom plates and wiring, wire estimate
 CbpF  bot vss {16*cbp}
@@ -89,16 +89,16 @@ XM4P  outp vbp vdd vdd sg13_lv_pmos w=720u l=0.5u ng=180  ; 180 units of 2.5 uA 
 XM4N  outn vbp vdd vdd sg13_lv_pmos w=720u l=0.5u ng=180  ; matched to XM4P
 
 * C1 from the output to X
-XC1P  outp xp s0 s1 s2 s3 vss ssf_p_array wu=4.73u wsw=2u cbp=2f    ; 54 fF units, 0.86 pF at code 0
-XC1N  outn xn s0 s1 s2 s3 vss ssf_p_array wu=4.73u wsw=2u cbp=2f
+XC1P  outp xp s0 s1 s2 s3 vss ssf_p_array wu=4.73u wsw=2u cbp=2f   ; 34 fF units, 0.55 pF at code 0, sets f0 and Q with C2
+XC1N  outn xn s0 s1 s2 s3 vss ssf_p_array wu=4.73u wsw=2u cbp=2f   ; matched to the P side
 
 * C2 from the output to ground
-XC2P  outp vss s0 s1 s2 s3 vss ssf_p_array wu=9.23u wsw=3u cbp=4f    ; 147 fF units, 2.35 pF plus parasitics at code 0
-XC2N  outn vss s0 s1 s2 s3 vss ssf_p_array wu=9.23u wsw=3u cbp=4f
+XC2P  outp vss s0 s1 s2 s3 vss ssf_p_array wu=9.23u wsw=3u cbp=4f   ; 129 fF units, 2.07 pF at code 0, sets f0 and Q
+XC2N  outn vss s0 s1 s2 s3 vss ssf_p_array wu=9.23u wsw=3u cbp=4f   ; matched to the P side
 
 * CZ from the output to the input, in parallel with Cgs of M1
-XCZP  outp inp s0 s1 s2 s3 vss ssf_p_array wu=1.14u wsw=1u cbp=0.5f ; 5 fF units, zero near 1 GHz
-XCZN  outn inn s0 s1 s2 s3 vss ssf_p_array wu=1.14u wsw=1u cbp=0.5f
+XCZP  outp inp s0 s1 s2 s3 vss ssf_p_array wu=1.14u wsw=1u cbp=0.5f   ; 2 fF units, 0.03 pF at code 0, with Cgs of M1 sets the zero
+XCZN  outn inn s0 s1 s2 s3 vss ssf_p_array wu=1.14u wsw=1u cbp=0.5f   ; matched to the P side
 
 * wiring, wire estimate
 CwXP  xp   vss 20f

@@ -1,6 +1,6 @@
-=====================
+======================
 maulband design review
-=====================
+======================
 
 1 Result
 ========

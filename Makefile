@@ -28,6 +28,7 @@ all: cosim
 # Own tests of the measurement code, then every sign-off configuration. The
 # pending list is printed first so that every open row is seen in the log.
 tests:
+	@mkdir -p build
 	@for test in tests/test_*.tcl; do \
 	    $(TCLSH) $$test > build/$$(basename $$test .tcl).log 2>&1; \
 	    tail -1 build/$$(basename $$test .tcl).log; \

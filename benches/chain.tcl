@@ -79,14 +79,6 @@ proc run_deck {name text} {
     }
 }
 
-proc differential {data positive negative} {
-    set y {}
-    foreach p [measure::column $data $positive] n [measure::column $data $negative] {
-        lappend y [expr {$p - $n}]
-    }
-    return $y
-}
-
 proc level {data name t vdd} {
     set value [measure::interpolate [measure::column $data time] [measure::column $data $name] $t]
     return [expr {$value > $vdd / 2 ? 1 : 0}]
@@ -256,8 +248,8 @@ proc main {} {
     set done [level $data v(done) $t_gain $vdd]
     set range_low [level $data v(range_low) $t_gain $vdd]
     set range_high [level $data v(range_high) $t_gain $vdd]
-    set pins [differential $data v(inp) v(inn)]
-    set out [differential $data v(outp) v(outn)]
+    set pins [measure::difference $data v(inp) v(inn)]
+    set out [measure::difference $data v(outp) v(outn)]
     set trim_gain [tone_gain $t $pins $out 250e6 $t_gain [expr {$t_gain + 80e-9}]]
     set image_rejection [image_rejection $t $pins $out $t_tone $t_end]
 
@@ -274,7 +266,7 @@ proc main {} {
     run_deck hd3 [hd3_deck $code $amplitude]
     set data [measure::read_wrdata hd3.txt]
     set t [measure::column $data time]
-    set out [differential $data v(outp) v(outn)]
+    set out [measure::difference $data v(outp) v(outn)]
     set fundamental [measure::tone $t $out 25e6 300e-9 460e-9]
     set third [measure::tone $t $out 75e6 300e-9 460e-9]
 

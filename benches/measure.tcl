@@ -57,6 +57,15 @@ proc measure::column {data name} {
     return [dict get $data $name]
 }
 
+# Difference of two vectors, such as outp less outn.
+proc measure::difference {data positive negative} {
+    set y {}
+    foreach p [column $data $positive] n [column $data $negative] {
+        lappend y [expr {$p - $n}]
+    }
+    return $y
+}
+
 proc measure::check_pair {x y} {
     if {[llength $x] != [llength $y] || [llength $x] < 2} {
         error "measure: vectors of [llength $x] and [llength $y] points"
@@ -127,8 +136,9 @@ proc measure::settle_time {t y final tol {t0 -Inf}} {
     return [expr {$last_out - $start}]
 }
 
-# Trapezoidal integral of y over [t0, t1], with the ends interpolated.
-proc measure::integral {t y t0 t1} {
+# Pieces of the linear interpolant of y that lie in [t0, t1], as a list of
+# {a ya b yb}, with the ends interpolated.
+proc measure::segments {t y t0 t1} {
     check_pair $t $y
     if {$t1 <= $t0} {
         error "measure: empty interval $t0 to $t1"
@@ -136,19 +146,28 @@ proc measure::integral {t y t0 t1} {
     if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
         error "measure: interval $t0 to $t1 outside the data"
     }
-    set sum 0.0
+    set pieces {}
     set previous_t {}
     foreach ti $t yi $y {
         if {$previous_t ne {} && $ti > $t0 && $previous_t < $t1} {
             set a [expr {max($previous_t, $t0)}]
             set b [expr {min($ti, $t1)}]
             set slope [expr {($yi - $previous_y) / ($ti - $previous_t)}]
-            set ya [expr {$previous_y + $slope * ($a - $previous_t)}]
-            set yb [expr {$previous_y + $slope * ($b - $previous_t)}]
-            set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
+            lappend pieces [list $a [expr {$previous_y + $slope * ($a - $previous_t)}] \
+                $b [expr {$previous_y + $slope * ($b - $previous_t)}]]
         }
         set previous_t $ti
         set previous_y $yi
+    }
+    return $pieces
+}
+
+# Trapezoidal integral of y over [t0, t1].
+proc measure::integral {t y t0 t1} {
+    set sum 0.0
+    foreach piece [segments $t $y $t0 $t1] {
+        lassign $piece a ya b yb
+        set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
     }
     return $sum
 }
@@ -225,31 +244,20 @@ proc measure::tone {t y freq t0 t1} {
     if {abs($periods - round($periods)) > 1e-3 || round($periods) < 1} {
         error "measure: $t0 to $t1 holds $periods periods of $freq Hz, not a whole number"
     }
-    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
-        error "measure: interval $t0 to $t1 outside the data"
-    }
     set omega [expr {2.0 * acos(-1) * $freq}]
     set real 0.0
     set imaginary 0.0
-    set previous_t {}
-    foreach ti $t yi $y {
-        if {$previous_t ne {} && $ti > $t0 && $previous_t < $t1} {
-            set a [expr {max($previous_t, $t0)}]
-            set b [expr {min($ti, $t1)}]
-            set slope [expr {($yi - $previous_y) / ($ti - $previous_t)}]
-            set ya [expr {$previous_y + $slope * ($a - $previous_t)}]
-            # integral of (ya + slope (s - a)) exp(-j omega s) ds over [a, b]
-            set ca [expr {cos($omega * $a)}]
-            set sa [expr {sin($omega * $a)}]
-            set cb [expr {cos($omega * $b)}]
-            set sb [expr {sin($omega * $b)}]
-            set yb [expr {$ya + $slope * ($b - $a)}]
-            # real part: integral of y cos, imaginary: -integral of y sin
-            set real [expr {$real + ($yb * $sb - $ya * $sa) / $omega + $slope * ($cb - $ca) / ($omega * $omega)}]
-            set imaginary [expr {$imaginary + ($yb * $cb - $ya * $ca) / $omega - $slope * ($sb - $sa) / ($omega * $omega)}]
-        }
-        set previous_t $ti
-        set previous_y $yi
+    foreach piece [segments $t $y $t0 $t1] {
+        lassign $piece a ya b yb
+        set slope [expr {($yb - $ya) / ($b - $a)}]
+        # integral of (ya + slope (s - a)) exp(-j omega s) ds over [a, b]
+        set ca [expr {cos($omega * $a)}]
+        set sa [expr {sin($omega * $a)}]
+        set cb [expr {cos($omega * $b)}]
+        set sb [expr {sin($omega * $b)}]
+        # real part: integral of y cos, imaginary: -integral of y sin
+        set real [expr {$real + ($yb * $sb - $ya * $sa) / $omega + $slope * ($cb - $ca) / ($omega * $omega)}]
+        set imaginary [expr {$imaginary + ($yb * $cb - $ya * $ca) / $omega - $slope * ($sb - $sa) / ($omega * $omega)}]
     }
     set span [expr {$t1 - $t0}]
     return [expr {2.0 * hypot($real, $imaginary) / $span}]

@@ -44,10 +44,7 @@ proc post::pd {} {
 proc post::step {} {
     set data [measure::read_wrdata step.txt]
     set t [measure::column $data time]
-    set y {}
-    foreach p [measure::column $data v(outp)] n [measure::column $data v(outn)] {
-        lappend y [expr {$p - $n}]
-    }
+    set y [measure::difference $data v(outp) v(outn)]
     set t1 [lindex $t end]
     set before [measure::mean $t $y 250e-9 300e-9]
     set after [measure::mean $t $y [expr {$t1 - 20e-9}] $t1]
@@ -63,10 +60,7 @@ proc post::step {} {
 proc post::wake {} {
     set data [measure::read_wrdata wake.txt]
     set t [measure::column $data time]
-    set y {}
-    foreach p [measure::column $data v(outp)] n [measure::column $data v(outn)] {
-        lappend y [expr {$p - $n}]
-    }
+    set y [measure::difference $data v(outp) v(outn)]
     set t1 [lindex $t end]
     set period 40e-9
     set amplitude [measure::tone $t $y 25e6 [expr {$t1 - $period}] $t1]
@@ -84,13 +78,8 @@ proc post::fullscale {} {
     set small [lindex [measure::column $ac gain] 0]
     set data [measure::read_wrdata fullscale.txt]
     set t [measure::column $data time]
-    set out {}
-    set source {}
-    foreach p [measure::column $data v(outp)] n [measure::column $data v(outn)] \
-            sp [measure::column $data v(sp)] sn [measure::column $data v(sn)] {
-        lappend out [expr {$p - $n}]
-        lappend source [expr {$sp - $sn}]
-    }
+    set out [measure::difference $data v(outp) v(outn)]
+    set source [measure::difference $data v(sp) v(sn)]
     set output [measure::tone $t $out 200e6 100e-9 200e-9]
     set large [expr {$output / [measure::tone $t $source 200e6 100e-9 200e-9]}]
     measure::figure compression_db [expr {20 * log10($small / $large)}]

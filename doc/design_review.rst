@@ -81,6 +81,8 @@ the same form, with what the first circuits showed.
 | 17 | ``load`` sampled on ``clk`` does nothing in  | serious  | ``load`` is synchronous and needs two rising | ``logic`` bench: load after reset under the  |
 |    | a radio that ties ``clk`` low                |          | edges of ``clk``, stated in the pin table    | rule, and with ``clk`` stopped               |
 +----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
-| 18 | ssf_p has no room for a switched CZ beside   | serious  | Zero of ssf_p lowered to about 1 GHz, so     | ``rejection`` at codes 0 and 15 (printed     |
-|    | Cgs of M1                                    |          | the switched part of CZ' has room            | by ``chain``)                                |
+| 18 | ssf_p has no room for a switched CZ beside   | serious  | Zero of ssf_p lowered to about 0.93 GHz at   | model fits of fz at codes 0 and 15           |
+|    | Cgs of M1                                    |          | code 8. The switched CZ is made of the       | (pending)                                    |
+|    |                                              |          | smallest MIM units (2 fF), so CZ' is still   |                                              |
+|    |                                              |          | mostly Cgs and the zero scales through C1    |                                              |
 +----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+

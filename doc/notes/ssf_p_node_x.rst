@@ -2,8 +2,9 @@
 Q of ssf_p set by the conductance at node X
 ===============================================
 
-The first ssf_p had a Q of 1.37 to 1.41 against 1.7, with the ripple above
-1 dB at the high codes.
+The first ssf_p had a Q of 1.37 to 1.41 against 1.7 (fits of AC runs of
+ssf_n and ssf_p together at tt, schematic), with the ripple above 1 dB at
+the high codes.
 
 Cause. Node X sits at one Vgs of the shunt M2 (0.30 V at tt), which left the
 80-unit sink near the edge of saturation (gds 240 uS), and the short
@@ -13,4 +14,5 @@ factor of the section turns into about 25% more damping.
 Fix. A PMOS cascode with its gate on vss was placed on the drain of each
 follower, which holds the follower drain one Vsg above ground, and the X
 sink became a stacked pair of 0.5 um devices (effective length 1 um). Q of
-ssf_p is now 1.59 to 1.79 over the codes at tt.
+ssf_p is now 1.59 to 1.79 over the codes (fits of AC runs of the top level
+at tt, schematic).

@@ -48,7 +48,7 @@ The table below gives every row of the specification and the project's own rows 
 | hd3, 0.3 Vppd out, 25 MHz | <= -40 dBc | -70.3 dBc | -56.8 dBc (ss_cold) | schematic | met |
 | offset, sigma of 30 mismatch samples | <= 4 mV | 2.85 mV | | schematic | met |
 | cm_shift, ssf_p output less input CM | +-100 mV | 18.6 mV | 56.3 mV (ss_cold) | schematic | met |
-| trimmed_cutoff | 225 to 275 MHz | 258.9 MHz (code 8) | 271.2 MHz (ff_hot) | schematic | met on the schematic; the extracted first biquad is not built |
+| trimmed_cutoff | 225 to 275 MHz | 258.9 MHz (code 8) | 271.2 MHz (ff_hot) | schematic | met on the schematic, but at the ends of the code range (code 0 with range_low at ss_cold, code 15 with range_high at ff_hot); the extracted first biquad is not built |
 | wake, enable to 0.5 dB at 25 MHz | <= 150 ns | 34.5 ns | 70.1 ns (ss_cold) | schematic | met |
 | wake_stretch | <= 50 ns | 34.5 ns | 70.1 ns (ss_cold) | schematic | stretch, missed at ss_cold |
 | pd_current, ff_hot | <= 2 uA | | 1.48 uA (analog only) | schematic | met by the analog part; logic leakage not joined |
@@ -77,7 +77,7 @@ The chain bench also prints these figures at tt in the same run.
 
 ## 4 Rows still missed
 
-The pending list `signoff/pending` holds every open row and every part not built yet, each with its reason, and CI prints it. In short: ripple and trim compression at ss_cold (the corners are not worked yet), the full-scale 200 MHz compression, the Verilog-A model and its row, the drawn and extracted first biquad, the four planted faults, the logic's leakage in the power-down bench, a trim at 27 C followed by the rows at the corner's conditions, a mismatch run of the detector, the crossing runs, and the operating point at ss_cold, which converges only through ngspice's transient fallback.
+The pending list `signoff/pending` holds every open row and every part not built yet, each with its reason, and CI prints it. In short: the code range used up at both corners, ripple and trim compression at ss_cold (the corners are not worked yet), the full-scale 200 MHz compression, the Verilog-A model and its row, the drawn and extracted first biquad, the four planted faults, the logic's leakage in the power-down bench, a trim at 27 C followed by the rows at the corner's conditions, a mismatch run of the detector, the crossing runs, and the operating point at ss_cold, which converges only through ngspice's transient fallback.
 
 ## 5 Use
 

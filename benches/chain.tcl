@@ -9,16 +9,25 @@ set root [file dirname $here]
 set cosim [file join $root build cosim maulband_trim_cosim.so]
 
 # -----------------------------------------------------------------------------
-# Schedule of the trim transient (seconds)
+# Schedules (seconds)
 # -----------------------------------------------------------------------------
 
 # The search ends at most 2.1 us after the start edge, so the found code has
 # settled for 300 ns before the 250 MHz gain is read at 2.9 us.
 set t_start      400e-9
 set t_gain       2.9e-6
-set t_test_fall  3.0e-6
-set t_tone       3.3e-6
-set t_end        3.46e-6
+set t_trim_end   3.0e-6
+
+# The held code is loaded on the rising clock edges at 175 and 225 ns, and
+# the tone and image are read over four periods of 25 MHz after it settles.
+set t_load       160e-9
+set t_load_end   270e-9
+set t_tone       500e-9
+set t_hold_end   660e-9
+
+# production trim on the tester
+set trim_temp    27
+set trim_vdd     1.2
 
 # -----------------------------------------------------------------------------
 # Decks
@@ -35,12 +44,22 @@ proc spiceinit {} {
     close $channel
 }
 
-proc deck_head {title} {
-    global root
+# With production set, the deck runs at the tester's 27 C and 1.2 V on the
+# corner's process and passives. ngspice takes the last .temp and .param, so
+# these lines override the corner's own from the header.
+proc deck_head {title {production 0}} {
+    global root trim_temp trim_vdd
+    set conditions ""
+    if {$production} {
+        set conditions "* production trim conditions, overriding the corner's temperature and supply
+.temp $trim_temp
+.param vdd=$trim_vdd
+"
+    }
     return "$title
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
-.include [file join $root benches fixtures.sp]
+$conditions.include [file join $root benches fixtures.sp]
 .include [file join $root cells maulband.sp]
 Vdd    vdd 0 {vdd}
 Xdut   vdd 0 inp inn outp outn en test cap0 cap1 cap2 cap3 cmp maulband
@@ -103,37 +122,27 @@ proc image_rejection {t pins out t0 t1} {
 }
 
 # -----------------------------------------------------------------------------
-# Trim transient, then tone and image on the held code
+# Trim logic through d_cosim
 # -----------------------------------------------------------------------------
 
-proc trim_deck {} {
-    global cosim t_start t_test_fall t_end
-    set fall [expr {$t_test_fall + 0.1e-9}]
-    set start_end [expr {$t_start + 200e-9}]
-    # tester tone 0.3 Vppd at 250 MHz, then DAC tone and image 0.15 Vppd each
-    set tester "0.075 * sin(2 * pi * 250e6 * time) * (time < $t_test_fall)"
-    set dac "(0.0375 * sin(2 * pi * 25e6 * time) + 0.0375 * sin(2 * pi * 975e6 * time)) * (time >= $t_test_fall)"
-    return "[deck_head "chain: trim on the 250 MHz tone, then a tone and image"]
-Bsp    sp 0 v = 0.8 + $tester + $dac
-Bsn    sn 0 v = 0.8 - ($tester) - ($dac)
-Ven    en_s   0 pwl(0 0 10n 0 10.1n {vdd})
-Vtest  test_s 0 pwl(0 {vdd} $t_test_fall {vdd} $fall 0)
-
-* tester logic, 100 ohm sources with real edges
-Vclk   clk_s   0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
+# clk, rst_n, start, load and code_in reach the logic through 100 ohm tester
+# sources with real edges; every bridge states its delay.
+proc logic_block {start load code_in} {
+    global cosim
+    set lines "Vclk   clk_s   0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 Vrst   rst_s   0 pwl(0 0 150n 0 150.1n {vdd})
-Vstart start_s 0 pwl(0 0 $t_start 0 [expr {$t_start + 0.1e-9}] {vdd} $start_end {vdd} [expr {$start_end + 0.1e-9}] 0)
+Vstart start_s 0 $start
+Vload  load_s  0 $load
 Xclk   clk_s   clk   logic_pin
 Xrst   rst_s   rst_n logic_pin
 Xstart start_s start logic_pin
-Rload  load     0 100
-Rcin3  code_in3 0 100
-Rcin2  code_in2 0 100
-Rcin1  code_in1 0 100
-Rcin0  code_in0 0 100
-
-* trim logic; every bridge states its delay
-.model trim_in    adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
+Xload  load_s  load  logic_pin
+"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($code_in >> $bit) & 1 ? "{vdd}" : "0"}]
+        append lines "Vcin$bit cin_s$bit 0 $level\nXcin$bit cin_s$bit code_in$bit logic_pin\n"
+    }
+    append lines ".model trim_in    adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
 .model trim_out   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 .model trim_logic d_cosim simulation=\"$cosim\" delay=100p
 abridge_in \[clk rst_n test start load code_in3 code_in2 code_in1 code_in0 cmp\]
@@ -146,12 +155,58 @@ Rcode3 code_o3 cap3 100
 Rcode2 code_o2 cap2 100
 Rcode1 code_o1 cap1 100
 Rcode0 code_o0 cap0 100
+"
+    return $lines
+}
+
+proc pulse_source {t0 t1} {
+    return "pwl(0 0 $t0 0 [expr {$t0 + 0.1e-9}] {vdd} $t1 {vdd} [expr {$t1 + 0.1e-9}] 0)"
+}
+
+# -----------------------------------------------------------------------------
+# Trim transient at production conditions
+# -----------------------------------------------------------------------------
+
+proc trim_deck {} {
+    global t_start t_trim_end
+    set tester "0.075 * sin(2 * pi * 250e6 * time)"
+    return "[deck_head "chain: trim on the 250 MHz tone at 27 C and 1.2 V" 1]
+Bsp    sp 0 v = 0.8 + $tester
+Bsn    sn 0 v = 0.8 - $tester
+Ven    en_s   0 pwl(0 0 10n 0 10.1n {vdd})
+Vtest  test_s 0 {vdd}
+[logic_block [pulse_source $t_start [expr {$t_start + 200e-9}]] 0 0]
 .control
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(cap0) v(cap1) v(cap2) v(cap3) v(done) v(range_low) v(range_high) v(cmp)
-tran 50p $t_end 0 50p
+tran 50p $t_trim_end 0 50p
 wrdata trim.txt v(inp) v(inn) v(outp) v(outn) v(cap0) v(cap1) v(cap2) v(cap3) v(done) v(range_low) v(range_high) v(cmp)
+.endc
+.end"
+}
+
+# -----------------------------------------------------------------------------
+# Tone and image on the held code at the corner
+# -----------------------------------------------------------------------------
+
+# The found code is loaded through code_in and load, as a radio loads its
+# stored trim code.
+proc hold_deck {code} {
+    global t_load t_load_end t_hold_end
+    set dac "0.0375 * sin(2 * pi * 25e6 * time) + 0.0375 * sin(2 * pi * 975e6 * time)"
+    return "[deck_head "chain: tone and image on the held code $code"]
+Bsp    sp 0 v = 0.8 + $dac
+Bsn    sn 0 v = 0.8 - ($dac)
+Ven    en_s   0 pwl(0 0 10n 0 10.1n {vdd})
+Vtest  test_s 0 0
+[logic_block 0 [pulse_source $t_load $t_load_end] $code]
+.control
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(outp) v(outn) v(cap0) v(cap1) v(cap2) v(cap3)
+tran 50p $t_hold_end 0 50p
+wrdata hold.txt v(inp) v(inn) v(outp) v(outn) v(cap0) v(cap1) v(cap2) v(cap3)
 .endc
 .end"
 }
@@ -162,10 +217,9 @@ wrdata trim.txt v(inp) v(inn) v(outp) v(outn) v(cap0) v(cap1) v(cap2) v(cap3) v(
 
 # In test mode the attenuator, divider and rectifiers load the path as they
 # do during the search, so that AC run is the reference for compression.
-proc ac_deck {code {test 0}} {
-    set name ac$code[expr {$test ? "_test" : ""}]
+proc ac_deck {name code {test 0} {production 0}} {
     set level [expr {$test ? "{vdd}" : "0"}]
-    return "[deck_head "chain: AC response at code $code, test $test"]
+    return "[deck_head "chain: AC response at code $code, test $test" $production]
 Vsp    sp 0 dc 0.8 ac 0.5
 Vsn    sn 0 dc 0.8 ac -0.5
 Ven    en_s   0 {vdd}
@@ -227,8 +281,16 @@ wrdata hd3.txt v(outp) v(outn)
 # Main
 # -----------------------------------------------------------------------------
 
+# drift of the cut-off at one code from production conditions, percent
+proc drift_pct {cutoff trim_cutoff} {
+    if {$trim_cutoff <= 0} {
+        error "chain: cut-off at production conditions is $trim_cutoff"
+    }
+    return [expr {100.0 * ($cutoff / $trim_cutoff - 1)}]
+}
+
 proc main {} {
-    global env cosim t_gain t_test_fall t_tone t_end
+    global env cosim t_gain t_tone t_hold_end trim_vdd
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
             error "chain: $name is not set, run through signoff"
@@ -241,25 +303,40 @@ proc main {} {
     cd $env(SIGNOFF_DIR)
     spiceinit
 
+    # search and its references at production conditions
     run_deck trim [trim_deck]
     set data [measure::read_wrdata trim.txt]
     set t [measure::column $data time]
-    set code [found_code $data $t_gain $vdd]
-    set done [level $data v(done) $t_gain $vdd]
-    set range_low [level $data v(range_low) $t_gain $vdd]
-    set range_high [level $data v(range_high) $t_gain $vdd]
+    set code [found_code $data $t_gain $trim_vdd]
+    set done [level $data v(done) $t_gain $trim_vdd]
+    set range_low [level $data v(range_low) $t_gain $trim_vdd]
+    set range_high [level $data v(range_high) $t_gain $trim_vdd]
     set pins [measure::difference $data v(inp) v(inn)]
     set out [measure::difference $data v(outp) v(outn)]
     set trim_gain [tone_gain $t $pins $out 250e6 $t_gain [expr {$t_gain + 80e-9}]]
-    set image_rejection [image_rejection $t $pins $out $t_tone $t_end]
+
+    run_deck ac${code}_trim [ac_deck ac${code}_trim $code 0 1]
+    set trimmed [ac_figures ac${code}_trim]
+    run_deck ac${code}_test [ac_deck ac${code}_test $code 1 1]
+    set test_gain [dict get [ac_figures ac${code}_test] gain250]
+
+    # held code at the corner
+    run_deck hold [hold_deck $code]
+    set data [measure::read_wrdata hold.txt]
+    set t [measure::column $data time]
+    set held [found_code $data $t_tone $vdd]
+    if {$held != $code} {
+        error "chain: the logic holds code $held after loading $code"
+    }
+    set pins [measure::difference $data v(inp) v(inn)]
+    set out [measure::difference $data v(outp) v(outn)]
+    set image_rejection [image_rejection $t $pins $out $t_tone $t_hold_end]
 
     foreach ac_code [lsort -unique -integer [list $code 0 15]] {
-        run_deck ac$ac_code [ac_deck $ac_code]
+        run_deck ac$ac_code [ac_deck ac$ac_code $ac_code]
         set ac($ac_code) [ac_figures ac$ac_code]
     }
     set found $ac($code)
-    run_deck ac${code}_test [ac_deck $code 1]
-    set test_gain [dict get [ac_figures ac${code}_test] gain250]
 
     # differential peak at the source for 0.15 V peak (0.3 Vppd) at the output
     set amplitude [expr {0.15 / pow(10, [dict get $found source_gain25] / 20)}]
@@ -270,20 +347,26 @@ proc main {} {
     set fundamental [measure::tone $t $out 25e6 300e-9 460e-9]
     set third [measure::tone $t $out 75e6 300e-9 460e-9]
 
+    set cutoff [dict get $found cutoff]
+    set trim_cutoff [dict get $trimmed cutoff]
     measure::figure found_code $code
     measure::figure done $done
     measure::figure range_low $range_low
     measure::figure range_high $range_high
+    measure::figure cutoff_trim_mhz [expr {$trim_cutoff / 1e6}]
+    measure::figure cutoff_mhz [expr {$cutoff / 1e6}]
+    measure::figure drift_pct [drift_pct $cutoff $trim_cutoff]
     measure::figure image_rejection_db $image_rejection
-    measure::figure cutoff_mhz [expr {[dict get $found cutoff] / 1e6}]
     measure::figure ripple_db [dict get $found ripple]
     measure::figure rejection_db [dict get $found rejection]
     measure::figure hd3_dbc [expr {20 * log10($third / $fundamental)}]
     measure::figure output_vppd [expr {2 * $fundamental}]
-    measure::figure cutoff_code0_mhz [expr {[dict get $ac(0) cutoff] / 1e6}]
-    measure::figure cutoff_code15_mhz [expr {[dict get $ac(15) cutoff] / 1e6}]
+    foreach end {0 15} {
+        measure::figure cutoff_code${end}_mhz [expr {[dict get $ac($end) cutoff] / 1e6}]
+        measure::figure ripple_code${end}_db [dict get $ac($end) ripple]
+    }
     measure::figure trim_gain_250_db $trim_gain
-    measure::figure ac_gain_250_db [dict get $found gain250]
+    measure::figure ac_gain_250_db [dict get $trimmed gain250]
     measure::figure ac_test_gain_250_db $test_gain
     measure::figure trim_gain_error_db [expr {$trim_gain - $test_gain}]
 }

@@ -3,12 +3,14 @@
 * =============================================================================
 
 * -----------------------------------------------------------------------------
-* Switched capacitor array
+* Switched capacitor arrays
 * -----------------------------------------------------------------------------
-* Sixteen fixed units and 1, 2, 4, 8 switched units, so that C = C0 (1 + code/16).
-* The switches sit on the bot side, which is the lower-voltage node in each use.
+* Fixed units and 1, 2, 4, 8 switched units, all of one size in an array. The
+* switches sit on the bot side, which is the lower-voltage node in each use.
+
+* C1 and CZ, sixteen fixed units, C = C0 (1 + code/16)
 .subckt ssf_n_array top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
-XCF1  top bot cap_cmim w={wu} l={wu}                  ; unit, square, size set by the instance
+XCF1  top bot cap_cmim w={wu} l={wu}   ; unit, square, size set by the instance
 XCF2  top bot cap_cmim w={wu} l={wu}
 XCF3  top bot cap_cmim w={wu} l={wu}
 XCF4  top bot cap_cmim w={wu} l={wu}
@@ -26,20 +28,20 @@ XCF15 top bot cap_cmim w={wu} l={wu}
 XCF16 top bot cap_cmim w={wu} l={wu}
 
 * bit 0
-XC0A  top b0 cap_cmim w={wu} l={wu}                   ; one unit, 1/16 of code 0
+XC0A  top b0 cap_cmim w={wu} l={wu}
 XS0   b0 s0 bot vss sg13_lv_nmos w={wsw} l=0.13u       ; switch width scales with its units
 
 * bit 1
 XC1A  top b1 cap_cmim w={wu} l={wu}
 XC1B  top b1 cap_cmim w={wu} l={wu}
-XS1   b1 s1 bot vss sg13_lv_nmos w={2*wsw} l=0.13u     ; two units
+XS1   b1 s1 bot vss sg13_lv_nmos w={2*wsw} l=0.13u
 
 * bit 2
 XC2A  top b2 cap_cmim w={wu} l={wu}
 XC2B  top b2 cap_cmim w={wu} l={wu}
 XC2C  top b2 cap_cmim w={wu} l={wu}
 XC2D  top b2 cap_cmim w={wu} l={wu}
-XS2   b2 s2 bot vss sg13_lv_nmos w={4*wsw} l=0.13u ng=2 ; four units
+XS2   b2 s2 bot vss sg13_lv_nmos w={4*wsw} l=0.13u ng=2
 
 * bit 3
 XC3A  top b3 cap_cmim w={wu} l={wu}
@@ -50,7 +52,7 @@ XC3E  top b3 cap_cmim w={wu} l={wu}
 XC3F  top b3 cap_cmim w={wu} l={wu}
 XC3G  top b3 cap_cmim w={wu} l={wu}
 XC3H  top b3 cap_cmim w={wu} l={wu}
-XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4 ; eight units
+XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
 
 * bottom plates and wiring, wire estimate
 CbpF  bot vss {16*cbp}
@@ -58,8 +60,59 @@ Cbp0  b0  vss {1*cbp}
 Cbp1  b1  vss {2*cbp}
 Cbp2  b2  vss {4*cbp}
 Cbp3  b3  vss {8*cbp}
-Cwt   top vss {8*cbp}
+Cwt   top vss {7*cbp}
 .ends ssf_n_array
+
+* C2, 10 fixed units. The output node's own capacitance (junctions, gates,
+* wiring) stands in for the rest, so that C2 with it scales with the code as
+* C1 does and Q holds from code 0 to 15.
+.subckt ssf_n_array_c2 top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
+XCF1  top bot cap_cmim w={wu} l={wu}   ; unit, square, size set by the instance
+XCF2  top bot cap_cmim w={wu} l={wu}
+XCF3  top bot cap_cmim w={wu} l={wu}
+XCF4  top bot cap_cmim w={wu} l={wu}
+XCF5  top bot cap_cmim w={wu} l={wu}
+XCF6  top bot cap_cmim w={wu} l={wu}
+XCF7  top bot cap_cmim w={wu} l={wu}
+XCF8  top bot cap_cmim w={wu} l={wu}
+XCF9  top bot cap_cmim w={wu} l={wu}
+XCF10 top bot cap_cmim w={wu} l={wu}
+
+* bit 0
+XC0A  top b0 cap_cmim w={wu} l={wu}
+XS0   b0 s0 bot vss sg13_lv_nmos w={wsw} l=0.13u       ; switch width scales with its units
+
+* bit 1
+XC1A  top b1 cap_cmim w={wu} l={wu}
+XC1B  top b1 cap_cmim w={wu} l={wu}
+XS1   b1 s1 bot vss sg13_lv_nmos w={2*wsw} l=0.13u
+
+* bit 2
+XC2A  top b2 cap_cmim w={wu} l={wu}
+XC2B  top b2 cap_cmim w={wu} l={wu}
+XC2C  top b2 cap_cmim w={wu} l={wu}
+XC2D  top b2 cap_cmim w={wu} l={wu}
+XS2   b2 s2 bot vss sg13_lv_nmos w={4*wsw} l=0.13u ng=2
+
+* bit 3
+XC3A  top b3 cap_cmim w={wu} l={wu}
+XC3B  top b3 cap_cmim w={wu} l={wu}
+XC3C  top b3 cap_cmim w={wu} l={wu}
+XC3D  top b3 cap_cmim w={wu} l={wu}
+XC3E  top b3 cap_cmim w={wu} l={wu}
+XC3F  top b3 cap_cmim w={wu} l={wu}
+XC3G  top b3 cap_cmim w={wu} l={wu}
+XC3H  top b3 cap_cmim w={wu} l={wu}
+XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
+
+* bottom plates and wiring, wire estimate
+CbpF  bot vss {10*cbp}
+Cbp0  b0  vss {1*cbp}
+Cbp1  b1  vss {2*cbp}
+Cbp2  b2  vss {4*cbp}
+Cbp3  b3  vss {8*cbp}
+Cwt   top vss {6*cbp}
+.ends ssf_n_array_c2
 
 * -----------------------------------------------------------------------------
 * Biquad
@@ -84,16 +137,16 @@ XM4P  outp vbn vss vss sg13_lv_nmos w=320u l=0.5u ng=320  ; 320 units of 2.5 uA 
 XM4N  outn vbn vss vss sg13_lv_nmos w=320u l=0.5u ng=320  ; matched to XM4P
 
 * C1 from X to the output
-XC1P  xp outp s0 s1 s2 s3 vss ssf_n_array wu=9.0u wsw=3u cbp=5f   ; 123 fF units, 1.97 pF at code 0, sets f0 and Q with C2
-XC1N  xn outn s0 s1 s2 s3 vss ssf_n_array wu=9.0u wsw=3u cbp=5f   ; matched to the P side
+XC1P  xp outp s0 s1 s2 s3 vss ssf_n_array    wu=9.85u wsw=7.2u cbp=5f  ; 147 fF units, 2.36 pF at code 0, sets f0 and Q with C2; wide switches keep their resistance out of Q
+XC1N  xn outn s0 s1 s2 s3 vss ssf_n_array    wu=9.85u wsw=7.2u cbp=5f  ; matched to the P side
 
 * C2 from the output to ground
-XC2P  outp vss s0 s1 s2 s3 vss ssf_n_array wu=8.7u wsw=2u cbp=3f   ; 115 fF units, 1.84 pF at code 0, sets f0 and Q
-XC2N  outn vss s0 s1 s2 s3 vss ssf_n_array wu=8.7u wsw=2u cbp=3f   ; matched to the P side
+XC2P  outp vss s0 s1 s2 s3 vss ssf_n_array_c2 wu=8.8u wsw=2u cbp=3f    ; 118 fF units, 1.18 pF fixed, sets f0 and Q
+XC2N  outn vss s0 s1 s2 s3 vss ssf_n_array_c2 wu=8.8u wsw=2u cbp=3f    ; matched to the P side
 
 * CZ from input to output, in parallel with Cgs of M1
-XCZP  inp outp s0 s1 s2 s3 vss ssf_n_array wu=2.55u wsw=1u cbp=0.5f   ; 10 fF units, 0.16 pF at code 0, with Cgs of M1 sets the zero
-XCZN  inn outn s0 s1 s2 s3 vss ssf_n_array wu=2.55u wsw=1u cbp=0.5f   ; matched to the P side
+XCZP  inp outp s0 s1 s2 s3 vss ssf_n_array    wu=2.47u wsw=1u cbp=0.5f  ; 9.3 fF units, 0.15 pF at code 0, with Cgs of M1 sets the zero
+XCZN  inn outn s0 s1 s2 s3 vss ssf_n_array    wu=2.47u wsw=1u cbp=0.5f  ; matched to the P side
 
 * wiring, wire estimate
 CwXP  xp   vss 20f

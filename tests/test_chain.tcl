@@ -142,4 +142,47 @@ test image-sign {an output image larger than its tone gives a negative figure} -
     format %.2f [image_rejection $t $pins $out 0 160e-9]
 } -result {-40.00}
 
+# -----------------------------------------------------------------------------
+# Production conditions and drift
+# -----------------------------------------------------------------------------
+
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+
+# the override must follow the header, whose own .temp and .param it replaces
+proc after_header {deck line} {
+    set header [string first "header.spice" $deck]
+    set found [string first $line $deck]
+    expr {$found > $header && $header >= 0}
+}
+
+test trim-conditions {the search and its references run at 27 C and 1.2 V} -body {
+    list [after_header [trim_deck] ".temp 27\n"] [after_header [trim_deck] ".param vdd=1.2\n"] \
+        [after_header [ac_deck ac6_test 6 1 1] ".temp 27\n"]
+} -result {1 1 1}
+
+test hold-conditions {the held-code runs keep the corner's temperature and supply} -body {
+    list [string first ".temp" [hold_deck 6]] [string first ".param vdd" [ac_deck ac6 6]] \
+        [string first ".temp" [hd3_deck 6 0.1]]
+} -result {-1 -1 -1}
+
+test hold-load {the held code reaches the logic on code_in with load pulsed} -body {
+    set deck [hold_deck 9]
+    list [regexp -line {^Vcin0 cin_s0 0 \{vdd\}$} $deck] [regexp -line {^Vcin1 cin_s1 0 0$} $deck] \
+        [regexp -line {^Vcin3 cin_s3 0 \{vdd\}$} $deck] [regexp -line {^Vload  load_s  0 pwl\(0 0 160e-9 0 } $deck] \
+        [regexp -line {^Vstart start_s 0 0$} $deck]
+} -result {1 1 1 1 1}
+
+test drift-known {a corner 5% below production reads -5%, and 5% above +5%} -body {
+    list [format %.3f [drift_pct 237.5e6 250e6]] [format %.3f [drift_pct 262.5e6 250e6]]
+} -result {-5.000 5.000}
+
+test drift-order {drift is the corner against production, not the reverse} -body {
+    format %.3f [drift_pct 200e6 250e6]
+} -result {-20.000}
+
+test drift-zero {a missing production cut-off fails} -body {
+    drift_pct 250e6 0
+} -returnCodes error -match glob -result {*production*}
+
 cleanupTests

@@ -81,3 +81,19 @@ logic-reset:
 
 flow:
 	@$(TCLSH) flow/run_flow.tcl
+
+# -----------------------------------------------------------------------------
+# Crossing corners, outside CI
+# -----------------------------------------------------------------------------
+
+# Each block's shortest bench at the crossings that the ranges allow. The
+# results are recorded by hand in doc/crossings.rst.
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_wcs,tt_bcs
+
+.PHONY: crossings
+
+crossings: cosim
+	$(SIGNOFF) sim benches/crossings/maulband.toml chain dc step wake startup detector \
+	    --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	$(SIGNOFF) sim benches/crossings/ssf_n.toml span \
+	    --corner $(CROSSINGS) --out build/signoff/crossings_ssf_n

@@ -7,11 +7,16 @@
 #   tclsh tb/run_logic.tcl maulband_trim_tb failures
 #   tclsh tb/run_logic.tcl maulband_trim_reset_tb unknown_outputs
 
-# The tests point LOGIC_BENCH_DIR and LOGIC_TIME_LIMIT at their own benches.
-set bench_dir  tb
-set time_limit 300
-if {[info exists env(LOGIC_BENCH_DIR)]} { set bench_dir  $env(LOGIC_BENCH_DIR) }
-if {[info exists env(LOGIC_TIME_LIMIT)]} { set time_limit $env(LOGIC_TIME_LIMIT) }
+# The tests point LOGIC_BENCH_DIR and LOGIC_SIM_LIMIT_NS at their own benches.
+# The limit is simulated time, about 13 times the length of the logic bench.
+set bench_dir    tb
+set sim_limit_ns 2000000
+if {[info exists env(LOGIC_BENCH_DIR)]}    { set bench_dir    $env(LOGIC_BENCH_DIR) }
+if {[info exists env(LOGIC_SIM_LIMIT_NS)]} { set sim_limit_ns $env(LOGIC_SIM_LIMIT_NS) }
+if {![string is entier -strict $sim_limit_ns] || $sim_limit_ns <= 0} {
+    puts stderr "run_logic: simulated time limit '$sim_limit_ns' is not a positive count of ns"
+    exit 1
+}
 
 proc fail {message} {
     puts stderr "run_logic: $message"
@@ -35,15 +40,29 @@ foreach source $sources {
 
 set build_dir build/logic
 file mkdir $build_dir
-set image $build_dir/$top.vvp
-set log   $build_dir/$top.log
+set image    $build_dir/$top.vvp
+set log      $build_dir/$top.log
+set watchdog $build_dir/run_logic_watchdog.sv
 file delete -force $image $log
+
+# A second root stops a bench that runs past the limit, so a hung bench
+# fails after a fixed amount of simulated time.
+set channel [open $watchdog w]
+puts $channel "`timescale 1ns / 1ps
+module run_logic_watchdog;
+    initial begin
+        #$sim_limit_ns;
+        \$display(\"run_logic_watchdog: limit reached\");
+        \$fatal(1);
+    end
+endmodule"
+close $channel
 
 # -----------------------------------------------------------------------------
 # Compile
 # -----------------------------------------------------------------------------
 
-if {[catch {exec iverilog -g2012 -Wall -s $top -o $image {*}$sources 2>@1} output]} {
+if {[catch {exec iverilog -g2012 -Wall -s $top -s run_logic_watchdog -o $image {*}$sources $watchdog 2>@1} output]} {
     puts stderr $output
     fail "iverilog could not compile $top"
 }
@@ -52,20 +71,18 @@ if {[catch {exec iverilog -g2012 -Wall -s $top -o $image {*}$sources 2>@1} outpu
 # Simulate
 # -----------------------------------------------------------------------------
 
-# vvp runs under timeout, so a hung bench ends as exit status 124.
-set status [catch {exec timeout $time_limit vvp -n $image 2>@1} output options]
+set status [catch {exec vvp -n $image 2>@1} output options]
 set channel [open $log w]
 puts $channel $output
 close $channel
 
+if {[string match "*run_logic_watchdog: limit reached*" $output]} {
+    fail "$top ran past $sim_limit_ns ns of simulated time, see $log"
+}
 if {$status} {
     set code [lindex [dict get $options -errorcode] 0]
     if {$code eq "CHILDSTATUS"} {
-        set exit_status [lindex [dict get $options -errorcode] 2]
-        if {$exit_status == 124} {
-            fail "$top timed out after $time_limit s, see $log"
-        }
-        fail "vvp exited with status $exit_status, see $log"
+        fail "vvp exited with status [lindex [dict get $options -errorcode] 2], see $log"
     }
     fail "vvp could not run: $output"
 }

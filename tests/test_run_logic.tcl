@@ -13,11 +13,11 @@ file mkdir [file join $here .. build logic]
 
 # Figure line of one run on a bench in tests/cases, or an error holding the
 # message of run_logic
-proc run_logic {top figure {time_limit 20}} {
-    set ::env(LOGIC_BENCH_DIR)  [file join $::here cases]
-    set ::env(LOGIC_TIME_LIMIT) $time_limit
+proc run_logic {top figure {sim_limit_ns 100000}} {
+    set ::env(LOGIC_BENCH_DIR)    [file join $::here cases]
+    set ::env(LOGIC_SIM_LIMIT_NS) $sim_limit_ns
     set status [catch {exec [info nameofexecutable] $::runner $top $figure 2>@1} output]
-    unset ::env(LOGIC_BENCH_DIR) ::env(LOGIC_TIME_LIMIT)
+    unset ::env(LOGIC_BENCH_DIR) ::env(LOGIC_SIM_LIMIT_NS)
     if {$status} { error $output }
     return $output
 }
@@ -66,8 +66,12 @@ test fatal-after-figure {a clean figure followed by a fatal error fails} -body {
     run_logic logic_fatal_tb failures
 } -returnCodes error -match glob -result {*vvp exited with status 1*}
 
-test time-out {a bench that never finishes is stopped after 1 s} -body {
-    run_logic logic_hang_tb failures 1
-} -returnCodes error -match glob -result {*logic_hang_tb timed out after 1 s*}
+test sim-limit {a bench that never finishes is stopped after 1000 ns of simulated time} -body {
+    run_logic logic_hang_tb failures 1000
+} -returnCodes error -match glob -result {*logic_hang_tb ran past 1000 ns of simulated time*}
+
+test garbled-limit {a limit that is not a count of ns fails before any run} -body {
+    run_logic logic_known_tb failures 2.5s
+} -returnCodes error -match glob -result {*not a positive count of ns*}
 
 cleanupTests

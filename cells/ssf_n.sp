@@ -7,7 +7,7 @@
 * -----------------------------------------------------------------------------
 * Sixteen fixed units and 1, 2, 4, 8 switched units, so that C = C0 (1 + code/16).
 * The switches sit on the bot side, which is the lower-voltage node in each use.
-.subckt ssf_n_array top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
+.subckt ssf_n_array top bot s0 s1 s2 s3 vss wu=8u wsw=1u
 XCF1  top bot cap_cmim w={wu} l={wu}                  ; unit, square, size set by the instance
 XCF2  top bot cap_cmim w={wu} l={wu}
 XCF3  top bot cap_cmim w={wu} l={wu}
@@ -52,13 +52,6 @@ XC3G  top b3 cap_cmim w={wu} l={wu}
 XC3H  top b3 cap_cmim w={wu} l={wu}
 XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4 ; eight units
 
-* bottom plates and wiring, wire estimate
-CbpF  bot vss {16*cbp}
-Cbp0  b0  vss {1*cbp}
-Cbp1  b1  vss {2*cbp}
-Cbp2  b2  vss {4*cbp}
-Cbp3  b3  vss {8*cbp}
-Cwt   top vss {8*cbp}
 .ends ssf_n_array
 
 * -----------------------------------------------------------------------------
@@ -84,20 +77,15 @@ XM4P  outp vbn vss vss sg13_lv_nmos w=320u l=0.5u ng=320  ; 320 units of 2.5 uA 
 XM4N  outn vbn vss vss sg13_lv_nmos w=320u l=0.5u ng=320  ; matched to XM4P
 
 * C1 from X to the output
-XC1P  xp outp s0 s1 s2 s3 vss ssf_n_array wu=9.0u wsw=3u cbp=5f   ; 123 fF units, 1.97 pF at code 0, sets f0 and Q with C2
-XC1N  xn outn s0 s1 s2 s3 vss ssf_n_array wu=9.0u wsw=3u cbp=5f   ; matched to the P side
+XC1P  xp outp s0 s1 s2 s3 vss ssf_n_array wu=9.0u wsw=3u  ; 123 fF units, 1.97 pF at code 0, sets f0 and Q with C2
+XC1N  xn outn s0 s1 s2 s3 vss ssf_n_array wu=9.0u wsw=3u  ; matched to the P side
 
 * C2 from the output to ground
-XC2P  outp vss s0 s1 s2 s3 vss ssf_n_array wu=8.7u wsw=2u cbp=3f   ; 115 fF units, 1.84 pF at code 0, sets f0 and Q
-XC2N  outn vss s0 s1 s2 s3 vss ssf_n_array wu=8.7u wsw=2u cbp=3f   ; matched to the P side
+XC2P  outp vss s0 s1 s2 s3 vss ssf_n_array wu=8.7u wsw=2u  ; 115 fF units, 1.84 pF at code 0, sets f0 and Q
+XC2N  outn vss s0 s1 s2 s3 vss ssf_n_array wu=8.7u wsw=2u  ; matched to the P side
 
 * CZ from input to output, in parallel with Cgs of M1
-XCZP  inp outp s0 s1 s2 s3 vss ssf_n_array wu=2.55u wsw=1u cbp=0.5f   ; 10 fF units, 0.16 pF at code 0, with Cgs of M1 sets the zero
-XCZN  inn outn s0 s1 s2 s3 vss ssf_n_array wu=2.55u wsw=1u cbp=0.5f   ; matched to the P side
+XCZP  inp outp s0 s1 s2 s3 vss ssf_n_array wu=2.55u wsw=1u  ; 10 fF units, 0.16 pF at code 0, with Cgs of M1 sets the zero
+XCZN  inn outn s0 s1 s2 s3 vss ssf_n_array wu=2.55u wsw=1u  ; matched to the P side
 
-* wiring, wire estimate
-CwXP  xp   vss 20f
-CwXN  xn   vss 20f
-CwOP  outp vss 30f
-CwON  outn vss 30f
 .ends ssf_n

@@ -24,7 +24,7 @@ SWITCH_LENGTH = 0.13
 M1_WIDTH, M1_LENGTH, M1_FINGERS           = 5.0,  0.3,  6
 M2_WIDTH, M2_LENGTH, M2_FINGERS           = 10.0, 0.13, 20
 MH_FINGERS                                = 12      # header, in the shunt row
-M3_WIDTH, M3_LENGTH, M3_FINGERS, M3_ROWS  = 4.0,  0.5,  80,  2
+M3_WIDTH, M3_LENGTH, M3_FINGERS, M3_ROWS  = 4.0,  0.5,  80,  4
 M4_WIDTH, M4_LENGTH, M4_FINGERS, M4_ROWS  = 1.0,  0.5,  320, 8
 
 # -----------------------------------------------------------------------------
@@ -43,7 +43,7 @@ LAYERS = {
     "Activ":     (1, 0),    "GatPoly":   (5, 0),    "Cont":      (6, 0),
     "Metal1":    (8, 0),    "Metal2":    (10, 0),   "Metal3":    (30, 0),
     "Metal4":    (50, 0),   "Metal5":    (67, 0),   "TopMetal1": (126, 0),
-    "TopMetal2": (134, 0),  "NWell":     (31, 0),
+    "TopMetal2": (134, 0),  "NWell":     (31, 0),   "MIM":       (36, 0),
 }
 
 layout = db.Layout()
@@ -154,8 +154,8 @@ def fingers(x, y, model, length, islands, lines, levels, reach, align="left", ga
     return contacts
 
 
+# two-finger units sharing their sources, a dummy at each end
 def paired(units, source, drains, gates, dummy):
-    """Stripes and gates of two-finger units sharing their sources, a dummy at each end."""
     stripes, fingers_of = [dummy, source], [dummy]
     for side in units:
         stripes += [drains[side], source]
@@ -163,9 +163,9 @@ def paired(units, source, drains, gates, dummy):
     return stripes + [dummy], fingers_of + [dummy]
 
 
-def abba(count, flip=False):
-    assert count % 4 == 0, "units of a row must come in fours"
-    return ("BAAB" if flip else "ABBA") * (count // 4)
+def abba(count):
+    assert count % 4 == 0, "ABBA needs a multiple of four"
+    return "ABBA" * (count // 4)
 
 
 # -----------------------------------------------------------------------------
@@ -200,7 +200,11 @@ def ring(tie, x1, y1, x2, y2):
 OUTER, INNER = "F3F12F3F", "2F3FF3F0"
 ROWS = [("P", OUTER), ("N", OUTER[::-1]), ("N", INNER[::-1]), ("P", INNER),
         ("P", INNER[::-1].replace("0", "d")), ("N", INNER.replace("0", "d")), ("N", OUTER), ("P", OUTER[::-1])]
-BITS = "F3210"                      # Metal4 track slots of a row, bottom up
+BITS = "F3210"                      # Metal2 track slots of a row, bottom up
+# Bus offsets from the array edge. The fixed bus (the bottom net) is kept
+# apart, because every fF between a switched bit and the bottom net of C1
+# adds to the code-0 capacitance.
+BUSES = {"3": 1.3, "2": 2.3, "1": 3.3, "0": 4.3, "F": 6.3}
 SWITCHES = [(1, 1), (2, 1), (4, 2), (8, 4)]     # units and fingers of bits 0 to 3
 
 
@@ -209,8 +213,7 @@ def array(top_nets, bottom_nets, unit, switch, base):
     size = 9 * pitch + unit
     x0 = -size / 2
     sides = {"P": 0, "N": 1}
-    buses = {"P": {net: x0 - 1.3 - 0.9 * j for j, net in enumerate(BITS)},
-             "N": {net: x0 + size + 1.3 + 0.9 * j for j, net in enumerate(BITS)}}
+    buses = {"P": {net: x0 - BUSES[net] for net in BITS}, "N": {net: x0 + size + BUSES[net] for net in BITS}}
 
     # switch row, P switches at the left end and N switches at the right
     tallest = max(switch * units / count for units, count in SWITCHES)
@@ -248,9 +251,8 @@ def array(top_nets, bottom_nets, unit, switch, base):
         for row in range(10):
             place(cell, x0 + column * pitch, y0 + row * pitch)
 
-    def plates(c1, r1, c2, r2, bottom=True):
-        if bottom:
-            rect("Metal5", x0 + c1 * pitch - 0.6, y0 + r1 * pitch - 0.6, x0 + c2 * pitch + unit + 0.6, y0 + r2 * pitch + unit + 0.6)
+    def plates(c1, r1, c2, r2):
+        rect("Metal5", x0 + c1 * pitch - 0.6, y0 + r1 * pitch - 0.6, x0 + c2 * pitch + unit + 0.6, y0 + r2 * pitch + unit + 0.6)
         rect("TopMetal1", x0 + c1 * pitch + 0.25, y0 + r1 * pitch + 0.25, x0 + c2 * pitch + unit - 0.25, y0 + r2 * pitch + unit - 0.25)
 
     for c1, r1, c2, r2 in ((0, 0, 9, 0), (0, 9, 9, 9), (0, 0, 0, 9), (9, 0, 9, 9), (0, 5, 1, 5), (8, 6, 9, 6)):
@@ -263,12 +265,14 @@ def array(top_nets, bottom_nets, unit, switch, base):
     rect("TopMetal1", centre - 0.82, y0 - 3.0, centre + 0.82, y0 + 1.0)
     rect("Metal1", centre - 0.3, ring_top - 0.6, centre + 0.3, y0 - 2.2)
 
-    # top plates: a TopMetal1 strip a row, out on TopMetal2 over the dummies
+    # top plates: TopMetal1 bridges of minimum width along a row, which keep
+    # off the bottom plates between the units, out on TopMetal2 over the dummies
     exits = defaultdict(list)
     tracks = defaultdict(list)
     for row, (side, pattern) in enumerate(ROWS, start=1):
         columns = [column for column, symbol in enumerate(pattern, start=1) if symbol != "d"]
-        plates(min(columns), row, max(columns), row, bottom=False)
+        centre = y0 + row * pitch + unit / 2
+        rect("TopMetal1", x0 + min(columns) * pitch, centre - 0.82, x0 + max(columns) * pitch + unit, centre + 0.82)
         column = min(columns) if side == "P" else max(columns)
         x, y = x0 + column * pitch + unit / 2, y0 + row * pitch + unit / 2
         trunk = TRUNK[top_nets[sides[side]]]
@@ -276,7 +280,7 @@ def array(top_nets, bottom_nets, unit, switch, base):
         rect("TopMetal2", min(x, trunk) - 1.0, y - 1.0, max(x, trunk) + 1.0, y + 1.0)
         exits[side].append(y)
 
-        # bottom plates: a Via4 on a tab beside each unit, 0.86 um from its MIM
+        # bottom plates: a tab beside each unit, its Via4 0.86 um from the MIM
         for column, symbol in enumerate(pattern, start=1):
             if symbol == "d":
                 continue
@@ -287,15 +291,18 @@ def array(top_nets, bottom_nets, unit, switch, base):
             else:
                 x, edge, plate = left + unit + 0.955, left + unit + 1.1, left + unit + 0.6
             rect("Metal5", edge, y - 0.15, plate, y + 0.15)
-            stack(x, y, "Metal4", "Metal5")
+            stack(x, y, "Metal2", "Metal5")
+            for layer in ("Metal3", "Metal4"):      # M3.d and M4.d on the stacked pads
+                rect(layer, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
             tracks[side, symbol, y].append(x)
 
-    # Metal4 tracks to the Metal3 buses, buses down to the switch row
+    # Metal2 tracks to the Metal3 buses, buses down to the switch row. Tracks
+    # run low under the plates of other bits, away from Metal5.
     heights = defaultdict(list)
     for (side, symbol, y), xs in tracks.items():
         bus = buses[side][symbol]
-        rect("Metal4", min(xs + [bus]) - 0.2, y - 0.15, max(xs + [bus]) + 0.2, y + 0.15)
-        stack(bus, y, "Metal3", "Metal4")
+        rect("Metal2", min(xs + [bus]) - 0.2, y - 0.12, max(xs + [bus]) + 0.2, y + 0.12)
+        stack(bus, y, "Metal2", "Metal3")
         heights[side, symbol].append(y)
     for (side, symbol), ys in heights.items():
         bus = buses[side][symbol]
@@ -314,35 +321,36 @@ def array(top_nets, bottom_nets, unit, switch, base):
 # -----------------------------------------------------------------------------
 # Devices
 # -----------------------------------------------------------------------------
+# sinks M4 under the followers M1, in one substrate ring
 def nmos_region(base):
-    """Sinks M4 under the followers M1, in one substrate ring."""
-    sinks = [paired(abba(M4_FINGERS // M4_ROWS, row % 2), "vss", {"A": "outp", "B": "outn"}, {"A": "vbn", "B": "vbn"}, "vss")
-             for row in range(M4_ROWS)]
+    sinks = [(net, *paired(side * (M4_FINGERS // M4_ROWS), "vss", {side: net}, {side: "vbn"}, "vss"))
+             for side, net in ((side, {"A": "outp", "B": "outn"}[side]) for side in abba(M4_ROWS))]
 
     # followers: single fingers at the ends, pairs between, a dummy island at each end
     a_pair, b_pair = (M1_WIDTH, ["outp", "xp", "outp"], ["inp"] * 2), (M1_WIDTH, ["outn", "xn", "outn"], ["inn"] * 2)
     dummy = (M1_WIDTH, ["vss", "vss"], ["vss"])
     followers = ([dummy, (M1_WIDTH, ["outp", "xp"], ["inp"])] + [b_pair, a_pair] * (M1_FINGERS // 2 - 1)
                  + [b_pair, (M1_WIDTH, ["xp", "outp"], ["inp"]), dummy])
-    half = max(row_width("nmos", M4_LENGTH, [(M4_WIDTH, *sinks[0])]), row_width("nmos", M1_LENGTH, followers)) / 2 + 1.6
+    half = max(row_width("nmos", M4_LENGTH, [(M4_WIDTH, *sinks[0][1:])]), row_width("nmos", M1_LENGTH, followers)) / 2 + 1.6
     tie = half - 0.39
     sides = {"vss": [-tie, tie]}
 
-    y = base + 1.58 + M4_WIDTH + 1.75
-    for stripes, gates in sinks:
-        lines = {"vss": -M4_WIDTH - 0.45, "outp": -M4_WIDTH - 1.0, "outn": -M4_WIDTH - 1.55}
+    # sinks, a row a side, rows in ABBA order
+    y = base + 1.58 + M4_WIDTH + 1.2
+    for net, stripes, gates in sinks:
+        lines = {net: -M4_WIDTH - 0.45, "vss": -M4_WIDTH - 1.0}
         fingers(0, y, "nmos", M4_LENGTH, [(M4_WIDTH, stripes, gates)], lines, {"vbn": 0},
-                sides | {net: [TRUNK[net]] for net in ("outp", "outn", "vbn")}, "centre")
+                sides | {net: [TRUNK[net]], "vbn": [TRUNK["vbn"]]}, "centre")
         for x in sides["vss"]:
             stack(x, y + lines["vss"], "Metal1", "Metal2")
-        for net in ("outp", "outn"):
-            stack(TRUNK[net], y + lines[net], "Metal2", "Metal3")
-            ends[net].append(y + lines[net])
+        stack(TRUNK[net], y + lines[net], "Metal2", "Metal3")
         stack(TRUNK["vbn"], y + 0.34, "Metal2", "Metal3")
+        ends[net].append(y + lines[net])
         ends["vbn"].append(y + 0.34)
-        y += M4_WIDTH + 2.6
+        y += M4_WIDTH + 2.1
 
-    y += -M4_WIDTH - 2.6 + 0.47 + 0.6 + M1_WIDTH
+    # followers
+    y += -M4_WIDTH - 2.1 + 0.47 + 0.6 + M1_WIDTH
     lines = {net: -(j + 0.5) * M1_WIDTH / 5 for j, net in enumerate(("outp", "xp", "vss", "xn", "outn"))}
     levels = {"inp": 0, "inn": 1}
     trunks = ("outp", "xp", "xn", "outn", "inp", "inn")
@@ -363,8 +371,8 @@ def nmos_region(base):
     return ring_top
 
 
+# shunts M2 with the header MH, and the sources M3, in one n-well ring
 def pmos_region(base):
-    """Shunts M2 with the header MH, and the sources M3, in one n-well ring."""
     header = ["vdd2", "vdd"] * (MH_FINGERS // 4)
     stripes, gates = ["vdd2"] + header + ["vdd2"], ["vdd2"] + ["enb"] * (MH_FINGERS // 2)
     for side in abba(M2_FINGERS):
@@ -373,15 +381,15 @@ def pmos_region(base):
     stripes += header[::-1] + ["vdd2"]
     gates += ["enb"] * (MH_FINGERS // 2) + ["vdd2"]
     shunts = [(M2_WIDTH, stripes, gates)]
-    sources = [paired(abba(M3_FINGERS // M3_ROWS, row % 2), "vdd", {"A": "xp", "B": "xn"}, {"A": "vbp", "B": "vbp"}, "vdd")
-               for row in range(M3_ROWS)]
-    half = max(row_width("pmos", M2_LENGTH, shunts), row_width("pmos", M3_LENGTH, [(M3_WIDTH, *sources[0])])) / 2 + 2.2
+    sources = [(net, *paired(side * (M3_FINGERS // M3_ROWS), "vdd", {side: net}, {side: "vbp"}, "vdd"))
+               for side, net in ((side, {"A": "xp", "B": "xn"}[side]) for side in abba(M3_ROWS))]
+    half = max(row_width("pmos", M2_LENGTH, shunts), row_width("pmos", M3_LENGTH, [(M3_WIDTH, *sources[0][1:])])) / 2 + 2.2
     tie = half - 0.5
     sides = {"vdd": [-tie, tie]}
 
     # shunts and header
     y = base + 2.2 + M2_WIDTH
-    lines = {net: -(j + 0.5) * M2_WIDTH / 4 for j, net in enumerate(("vdd", "vdd2", "outp", "outn"))}
+    lines = {net: -(j + 0.5) * M2_WIDTH / 4 for j, net in enumerate(("outp", "vdd", "vdd2", "outn"))}
     levels = {"enb": 0, "xp": 1, "xn": 2}
     trunks = ("outp", "outn", "xp", "xn", "enb")
     fingers(0, y, "pmos", M2_LENGTH, shunts, lines, levels, sides | {net: [TRUNK[net]] for net in trunks}, "centre")
@@ -392,18 +400,17 @@ def pmos_region(base):
         stack(TRUNK[net], height, "Metal2", "Metal3")
         ends[net].append(height)
 
-    # current sources
+    # current sources, a row a side, rows in ABBA order
     y += 0.47 + 2 * LEVEL + 0.6 + M3_WIDTH
-    for stripes, gates in sources:
-        lines = {"vdd": -M3_WIDTH / 6, "xp": -M3_WIDTH / 2, "xn": -M3_WIDTH * 5 / 6}
+    for net, stripes, gates in sources:
+        lines = {net: -M3_WIDTH / 4, "vdd": -M3_WIDTH * 3 / 4}
         fingers(0, y, "pmos", M3_LENGTH, [(M3_WIDTH, stripes, gates)], lines, {"vbp": 0},
-                sides | {net: [TRUNK[net]] for net in ("xp", "xn", "vbp")}, "centre")
+                sides | {net: [TRUNK[net]], "vbp": [TRUNK["vbp"]]}, "centre")
         for x in sides["vdd"]:
             stack(x, y + lines["vdd"], "Metal1", "Metal2")
-        for net in ("xp", "xn"):
-            stack(TRUNK[net], y + lines[net], "Metal2", "Metal3")
-            ends[net].append(y + lines[net])
+        stack(TRUNK[net], y + lines[net], "Metal2", "Metal3")
         stack(TRUNK["vbp"], y + 0.34, "Metal2", "Metal3")
+        ends[net].append(y + lines[net])
         ends["vbp"].append(y + 0.34)
         y += M3_WIDTH + 1.0
 
@@ -419,10 +426,11 @@ def pmos_region(base):
 # Devices at the bottom, the arrays above them from CZ up to C1. P nets run in
 # Metal3 trunks on the left, N nets, vss and the bias lines on the right, and
 # every trunk ends in its port at the bottom edge.
-X0 = max(9 * (unit + 2.0) + unit for *_, unit, _ in ARRAYS) / 2 + 7.5
+X0 = max(9 * (unit + 2.0) + unit for *_, unit, _ in ARRAYS) / 2 + 8.5
 LEFT = ["outp", "xp", "inp", "s0", "s1", "s2", "s3"]
 RIGHT = ["outn", "xn", "inn", "vss", "vbp", "vbn", "enb"]
-TRUNK = {net: -(X0 + 2 * j) for j, net in enumerate(LEFT)} | {net: X0 + 2 * j for j, net in enumerate(RIGHT)}
+OFFSETS = [0, 4, 8, 11, 13, 15, 17]       # signal trunks 4 um apart, to cut their coupling
+TRUNK = {net: -X0 - step for net, step in zip(LEFT, OFFSETS)} | {net: X0 + step for net, step in zip(RIGHT, OFFSETS)}
 ends = defaultdict(list)
 
 height = nmos_region(0)
@@ -432,7 +440,7 @@ for top_nets, bottom_nets, unit, switch in reversed(ARRAYS):
 
 for net, x in TRUNK.items():
     port = net not in ("xp", "xn")
-    rect("Metal3", x - 0.5, 0 if port else min(ends[net]) - 0.5, x + 0.5, max(ends[net]) + 0.5)
+    rect("Metal3", x - 0.3, 0 if port else min(ends[net]) - 0.5, x + 0.3, max(ends[net]) + 0.5)
     if port:
         label(net, "Metal3", x, 0.5)
 
@@ -442,7 +450,8 @@ for net, x in TRUNK.items():
 gds = os.path.join(ROOT, "build", "layout", "ssf_n.gds")
 os.makedirs(os.path.dirname(gds), exist_ok=True)
 layout.write(gds)
-print(f"ssf_n: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {gds}")
+mim = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["MIM"]))).area() * layout.dbu ** 2
+print(f"ssf_n: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, MIM {mim:.0f} um2, {gds}")
 
 if "--png" in sys.argv:
     import klayout.lay as lay

@@ -5,13 +5,17 @@
 NGSPICE   ?= ngspice
 TCLSH     ?= tclsh
 SIGNOFF   ?= signoff
+PYTHON    ?= $(or $(PYTHON_EXE),python3)
 CONFIGS   := $(wildcard signoff/*.toml)
 
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/maulband_trim_cosim.so
 COSIM_RTL := rtl/maulband_trim.sv rtl/maulband_trim_cosim.sv
 
-.PHONY: all cosim logic-bench logic-reset tests check
+KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON)
+LAYOUT    := build/layout/ssf_n.gds
+
+.PHONY: all cosim layout layout-picture logic-bench logic-reset tests check
 
 # -----------------------------------------------------------------------------
 # Main job: the typical chain
@@ -27,6 +31,7 @@ all: cosim
 
 # Own tests of the measurement code, then every sign-off configuration. The
 # pending list is printed first so that every open row is seen in the log.
+# The layout of ssf_n is built first, because its configuration signs it off.
 tests:
 	@mkdir -p build
 	@for test in tests/test_*.tcl; do \
@@ -35,7 +40,7 @@ tests:
 	    grep -q "Failed	0$$" build/$$(basename $$test .tcl).log || exit 1; \
 	done
 
-check: cosim
+check: cosim layout
 	@mkdir -p build
 	@$(MAKE) -s tests
 	@echo "Pending rows (signoff/pending):"
@@ -62,6 +67,20 @@ $(COSIM_LIB): $(COSIM_RTL)
 	@test -f $(COSIM_DIR)/.so || { tail -20 $(COSIM_DIR)/vlnggen.log; \
 	    echo "vlnggen failed, see $(COSIM_DIR)/vlnggen.log" >&2; exit 1; }
 	mv $(COSIM_DIR)/.so $@
+
+# -----------------------------------------------------------------------------
+# Layout of the first biquad
+# -----------------------------------------------------------------------------
+
+# KLayout has no Tcl binding, so this one script is KLayout Python. The
+# picture is drawn from a freshly written GDS.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ssf_n.py
+	$(KLAYOUT) layout/ssf_n.py
+
+layout-picture:
+	$(KLAYOUT) layout/ssf_n.py --png doc/ssf_n_layout.png
 
 # -----------------------------------------------------------------------------
 # Logic testbenches

@@ -88,14 +88,20 @@ def label(net, layer, x, y):
     top.shapes(pin).insert(db.DText(net, x, y))
 
 
+def connect(net, height):
+    stack(TRUNK[net], height, "Metal2", "Metal3")
+    ends[net].append(height)
+
+
 # -----------------------------------------------------------------------------
 # Finger rows
 # -----------------------------------------------------------------------------
 # Islands of fingers side by side, active tops at y. Each stripe takes a Via1
-# to the Metal2 line of its net at y + lines[net], each gate a contact on a
-# Metal1 strap LEVEL above the next, and Metal2 doubles every strap and line
-# out to the x positions in reach. A finger whose gate and stripes share one
-# net is a dummy, tied to its outer stripe.
+# to the Metal2 line of its net at y + lines[net]. Each gate is contacted on
+# the Metal1 strap of its level, 0 and up above the active, -1 and down below
+# it, LEVEL apart. Metal2 doubles every strap and line out to the x positions
+# in reach. A finger whose gate and stripes share one net is a dummy, tied to
+# its outer stripe.
 LEVEL = 0.6
 
 
@@ -111,6 +117,11 @@ def row_width(model, length, islands, gap=0.6):
 def fingers(x, y, model, length, islands, lines, levels, reach, align="left", gap=0.6):
     x -= {"left": 0, "centre": 0.5, "right": 1}[align] * row_width(model, length, islands, gap)
     contacts, vias = defaultdict(list), defaultdict(list)
+
+    def span(level, near, far):
+        edge, sign, step = (y, 1, level) if level >= 0 else (y - islands[0][0], -1, -level - 1)
+        return edge, edge + sign * (near + LEVEL * step), edge + sign * (far + LEVEL * step)
+
     for cell, (width, stripes, gates) in zip(islands_of(model, length, islands), islands):
         place(cell, x, y - width)
         metal = [x + box.center().x for box in boxes(cell, "Metal1")]
@@ -127,31 +138,36 @@ def fingers(x, y, model, length, islands, lines, levels, reach, align="left", ga
         # gates
         for index, ((left, right), gate) in enumerate(zip(poly, gates)):
             dummy = gate == stripes[index] == stripes[index + 1]
-            centre, half, step = (left + right) / 2, max(right - left, 0.3) / 2, 0 if dummy else LEVEL * levels[gate]
-            rect("GatPoly", left, y, right, y + 0.18 + step)
-            rect("GatPoly", centre - half, y + 0.18 + step, centre + half, y + 0.5 + step)
-            rect("Cont", centre - 0.08, y + 0.26 + step, centre + 0.08, y + 0.42 + step)
+            centre, half = (left + right) / 2, max(right - left, 0.3) / 2
+            for level in (0,) if dummy else levels[gate]:
+                edge, low, high = span(level, 0.18, 0.5)
+                rect("GatPoly", left, edge, right, low)
+                rect("GatPoly", centre - half, low, centre + half, high)
+                _, low, high = span(level, 0.26, 0.42)
+                rect("Cont", centre - 0.08, low, centre + 0.08, high)
+                if not dummy:
+                    contacts[gate, level].append(centre)
             if dummy:
                 outer = metal[0] if index == 0 else metal[-1]
                 rect("Metal1", outer - 0.08, y - 0.1, outer + 0.08, y + 0.47)
                 rect("Metal1", min(outer - 0.08, centre - 0.13), y + 0.21, max(outer + 0.08, centre + 0.13), y + 0.47)
-            else:
-                contacts[gate].append(centre)
         x += boxes(cell, "Activ")[0].width() + gap
 
     # straps and lines
-    for gate, xs in contacts.items():
-        step = LEVEL * levels[gate]
+    straps = defaultdict(list)
+    for (gate, level), xs in contacts.items():
+        _, low, high = span(level, 0.21, 0.47)
         ends = xs + reach.get(gate, [])
         margin = 0.13 if len(xs) > 1 else 0.2         # M1.d on a lone contact
-        rect("Metal1", min(xs) - margin, y + 0.21 + step, max(xs) + margin, y + 0.47 + step)
-        rect("Metal2", min(ends) - 0.13, y + 0.21 + step, max(ends) + 0.13, y + 0.47 + step)
+        rect("Metal1", min(xs) - margin, low, max(xs) + margin, high)
+        rect("Metal2", min(ends) - 0.13, low, max(ends) + 0.13, high)
         for centre in xs[::2]:
-            stack(centre, y + 0.34 + step, "Metal1", "Metal2")
+            stack(centre, (low + high) / 2, "Metal1", "Metal2")
+        straps[gate].append(((low + high) / 2, min(xs), max(xs)))
     for net, xs in vias.items():
         ends = xs + reach.get(net, [])
         rect("Metal2", min(ends) - 0.15, y + lines[net] - 0.15, max(ends) + 0.15, y + lines[net] + 0.15)
-    return contacts
+    return straps
 
 
 # two-finger units sharing their sources, a dummy at each end
@@ -219,20 +235,18 @@ def array(top_nets, bottom_nets, unit, switch, base):
     tallest = max(switch * units / count for units, count in SWITCHES)
     row_top = base + tallest + 4.3
     lines = {net: -tallest - 0.5 - 0.55 * j for j, net in enumerate("F0123")}
-    levels = {f"s{bit}": bit for bit in range(4)}
+    levels = {f"s{bit}": (bit,) for bit in range(4)}
     islands = [(switch * units / count, ["F" if n % 2 == 0 else str(bit) for n in range(count + 1)], [f"s{bit}"] * count)
                for bit, (units, count) in enumerate(SWITCHES)]
     reach = {side: {net: [buses[side][net]] for net in BITS} for side in sides}
     for side, net in zip(sides, bottom_nets):
         if net != "vss":
             reach[side]["F"].append(TRUNK[net])
-            ends[net].append(row_top + lines["F"])
-            stack(TRUNK[net], row_top + lines["F"], "Metal2", "Metal3")
+            connect(net, row_top + lines["F"])
     right = fingers(x0 + size - 1.2, row_top, "nmos", SWITCH_LENGTH, islands[::-1], lines, levels, reach["N"], "right")
-    for gate in levels:
-        reach["P"][gate] = [TRUNK[gate], max(right[gate])]
-        stack(TRUNK[gate], row_top + 0.34 + LEVEL * levels[gate], "Metal2", "Metal3")
-        ends[gate].append(row_top + 0.34 + LEVEL * levels[gate])
+    for gate, [(height, _, last)] in right.items():
+        reach["P"][gate] = [TRUNK[gate], last]
+        connect(gate, height)
     fingers(x0 + 1.2, row_top, "nmos", SWITCH_LENGTH, islands, lines, levels, reach["P"])
     ring_top = row_top + 3.65
     tie = ring("ptap1", x0 - 0.6, base, x0 + size + 0.6, ring_top)
@@ -241,8 +255,7 @@ def array(top_nets, bottom_nets, unit, switch, base):
             stack(x, row_top + lines["F"], "Metal1", "Metal2")
     stack(x0 + size + 0.6 - tie, base + tie, "Metal1", "Metal2")
     rect("Metal2", x0 + size + 0.6 - tie, base + tie - 0.15, TRUNK["vss"], base + tie + 0.15)
-    stack(TRUNK["vss"], base + tie, "Metal2", "Metal3")
-    ends["vss"].append(base + tie)
+    connect("vss", base + tie)
 
     # units and the dummy ring
     y0 = ring_top + 3.0
@@ -339,35 +352,31 @@ def nmos_region(base):
     y = base + 1.58 + M4_WIDTH + 1.2
     for net, stripes, gates in sinks:
         lines = {net: -M4_WIDTH - 0.45, "vss": -M4_WIDTH - 1.0}
-        fingers(0, y, "nmos", M4_LENGTH, [(M4_WIDTH, stripes, gates)], lines, {"vbn": 0},
-                sides | {net: [TRUNK[net]], "vbn": [TRUNK["vbn"]]}, "centre")
+        straps = fingers(0, y, "nmos", M4_LENGTH, [(M4_WIDTH, stripes, gates)], lines, {"vbn": (0,)},
+                         sides | {net: [TRUNK[net]], "vbn": [TRUNK["vbn"]]}, "centre")
         for x in sides["vss"]:
             stack(x, y + lines["vss"], "Metal1", "Metal2")
-        stack(TRUNK[net], y + lines[net], "Metal2", "Metal3")
-        stack(TRUNK["vbn"], y + 0.34, "Metal2", "Metal3")
-        ends[net].append(y + lines[net])
-        ends["vbn"].append(y + 0.34)
+        connect(net, y + lines[net])
+        connect("vbn", straps["vbn"][0][0])
         y += M4_WIDTH + 2.1
 
-    # followers
-    y += -M4_WIDTH - 2.1 + 0.47 + 0.6 + M1_WIDTH
+    # followers, inp contacted above and inn below, so that the two mirror
+    y += -M4_WIDTH - 2.1 + 0.47 + 0.8 + M1_WIDTH
     lines = {net: -(j + 0.5) * M1_WIDTH / 5 for j, net in enumerate(("outp", "xp", "vss", "xn", "outn"))}
-    levels = {"inp": 0, "inn": 1}
     trunks = ("outp", "xp", "xn", "outn", "inp", "inn")
-    fingers(0, y, "nmos", M1_LENGTH, followers, lines, levels, sides | {net: [TRUNK[net]] for net in trunks}, "centre")
+    straps = fingers(0, y, "nmos", M1_LENGTH, followers, lines, {"inp": (0,), "inn": (-1,)},
+                     sides | {net: [TRUNK[net]] for net in trunks}, "centre")
     for x in sides["vss"]:
         stack(x, y + lines["vss"], "Metal1", "Metal2")
     for net in trunks:
-        height = y + (lines[net] if net in lines else 0.34 + LEVEL * levels[net])
-        stack(TRUNK[net], height, "Metal2", "Metal3")
-        ends[net].append(height)
+        for height in [y + lines[net]] if net in lines else [strap[0] for strap in straps[net]]:
+            connect(net, height)
 
-    ring_top = y + 0.47 + LEVEL + 0.6 + 0.78
+    ring_top = y + 0.47 + 0.6 + 0.78
     ring("ptap1", -half, base, half, ring_top)
     stack(tie, base + 0.39, "Metal1", "Metal2")
     rect("Metal2", tie, base + 0.24, TRUNK["vss"], base + 0.54)
-    stack(TRUNK["vss"], base + 0.39, "Metal2", "Metal3")
-    ends["vss"].append(base + 0.39)
+    connect("vss", base + 0.39)
     return ring_top
 
 
@@ -387,31 +396,29 @@ def pmos_region(base):
     tie = half - 0.5
     sides = {"vdd": [-tie, tie]}
 
-    # shunts and header
-    y = base + 2.2 + M2_WIDTH
+    # shunts and header: xp contacted above, xn below, and the header at both
+    # ends of its fingers, so that the two sides see the same neighbours
+    y = base + 2.8 + M2_WIDTH
     lines = {net: -(j + 0.5) * M2_WIDTH / 4 for j, net in enumerate(("outp", "vdd", "vdd2", "outn"))}
-    levels = {"enb": 0, "xp": 1, "xn": 2}
     trunks = ("outp", "outn", "xp", "xn", "enb")
-    fingers(0, y, "pmos", M2_LENGTH, shunts, lines, levels, sides | {net: [TRUNK[net]] for net in trunks}, "centre")
+    straps = fingers(0, y, "pmos", M2_LENGTH, shunts, lines, {"xp": (0,), "xn": (-1,), "enb": (1, -2)},
+                     sides | {net: [TRUNK[net]] for net in trunks}, "centre")
     for x in sides["vdd"]:
         stack(x, y + lines["vdd"], "Metal1", "Metal2")
     for net in trunks:
-        height = y + (lines[net] if net in lines else 0.34 + LEVEL * levels[net])
-        stack(TRUNK[net], height, "Metal2", "Metal3")
-        ends[net].append(height)
+        for height in [y + lines[net]] if net in lines else [strap[0] for strap in straps[net]]:
+            connect(net, height)
 
     # current sources, a row a side, rows in ABBA order
-    y += 0.47 + 2 * LEVEL + 0.6 + M3_WIDTH
+    y += 0.47 + LEVEL + 0.6 + M3_WIDTH
     for net, stripes, gates in sources:
         lines = {net: -M3_WIDTH / 4, "vdd": -M3_WIDTH * 3 / 4}
-        fingers(0, y, "pmos", M3_LENGTH, [(M3_WIDTH, stripes, gates)], lines, {"vbp": 0},
-                sides | {net: [TRUNK[net]], "vbp": [TRUNK["vbp"]]}, "centre")
+        straps = fingers(0, y, "pmos", M3_LENGTH, [(M3_WIDTH, stripes, gates)], lines, {"vbp": (0,)},
+                         sides | {net: [TRUNK[net]], "vbp": [TRUNK["vbp"]]}, "centre")
         for x in sides["vdd"]:
             stack(x, y + lines["vdd"], "Metal1", "Metal2")
-        stack(TRUNK[net], y + lines[net], "Metal2", "Metal3")
-        stack(TRUNK["vbp"], y + 0.34, "Metal2", "Metal3")
-        ends[net].append(y + lines[net])
-        ends["vbp"].append(y + 0.34)
+        connect(net, y + lines[net])
+        connect("vbp", straps["vbp"][0][0])
         y += M3_WIDTH + 1.0
 
     ring_top = y - M3_WIDTH - 1.0 + 0.47 + 1.2 + 1.0

@@ -23,7 +23,7 @@ SWITCH_LENGTH = 0.13
 # Devices: finger width and length (um), fingers a side, rows
 M1_WIDTH, M1_LENGTH, M1_FINGERS           = 5.0,  0.3,  6
 M2_WIDTH, M2_LENGTH, M2_FINGERS           = 10.0, 0.13, 20
-MH_FINGERS                                = 12      # header, in the shunt row
+MH_FINGERS                                = 12      # header, in the shunt row with its width and length
 M3_WIDTH, M3_LENGTH, M3_FINGERS, M3_ROWS  = 4.0,  0.5,  80,  4
 M4_WIDTH, M4_LENGTH, M4_FINGERS, M4_ROWS  = 1.0,  0.5,  320, 8
 
@@ -284,10 +284,9 @@ def array(top_nets, bottom_nets, unit, switch, base):
     tracks = defaultdict(list)
     for row, (side, pattern) in enumerate(ROWS, start=1):
         columns = [column for column, symbol in enumerate(pattern, start=1) if symbol != "d"]
-        centre = y0 + row * pitch + unit / 2
-        rect("TopMetal1", x0 + min(columns) * pitch, centre - 0.82, x0 + max(columns) * pitch + unit, centre + 0.82)
-        column = min(columns) if side == "P" else max(columns)
-        x, y = x0 + column * pitch + unit / 2, y0 + row * pitch + unit / 2
+        y = y0 + row * pitch + unit / 2
+        rect("TopMetal1", x0 + min(columns) * pitch, y - 0.82, x0 + max(columns) * pitch + unit, y + 0.82)
+        x = x0 + (min(columns) if side == "P" else max(columns)) * pitch + unit / 2
         trunk = TRUNK[top_nets[sides[side]]]
         stack(x, y, "TopMetal1", "TopMetal2")
         rect("TopMetal2", min(x, trunk) - 1.0, y - 1.0, max(x, trunk) + 1.0, y + 1.0)

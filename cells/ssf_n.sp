@@ -9,7 +9,7 @@
 * switches sit on the bot side, which is the lower-voltage node in each use.
 
 * C1 and CZ, sixteen fixed units, C = C0 (1 + code/16)
-.subckt ssf_n_array top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
+.subckt ssf_n_array top bot s0 s1 s2 s3 vss wu=8u wsw=1u
 XCF1  top bot cap_cmim w={wu} l={wu}   ; unit, square, size set by the instance
 XCF2  top bot cap_cmim w={wu} l={wu}
 XCF3  top bot cap_cmim w={wu} l={wu}
@@ -54,19 +54,12 @@ XC3G  top b3 cap_cmim w={wu} l={wu}
 XC3H  top b3 cap_cmim w={wu} l={wu}
 XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
 
-* bottom plates and wiring, wire estimate
-CbpF  bot vss {16*cbp}
-Cbp0  b0  vss {1*cbp}
-Cbp1  b1  vss {2*cbp}
-Cbp2  b2  vss {4*cbp}
-Cbp3  b3  vss {8*cbp}
-Cwt   top vss {7*cbp}
 .ends ssf_n_array
 
 * C2, 10 fixed units. The output node's own capacitance (junctions, gates,
 * wiring) stands in for the rest, so that C2 with it scales with the code as
 * C1 does and Q holds from code 0 to 15.
-.subckt ssf_n_array_c2 top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
+.subckt ssf_n_array_c2 top bot s0 s1 s2 s3 vss wu=8u wsw=1u
 XCF1  top bot cap_cmim w={wu} l={wu}   ; unit, square, size set by the instance
 XCF2  top bot cap_cmim w={wu} l={wu}
 XCF3  top bot cap_cmim w={wu} l={wu}
@@ -105,13 +98,6 @@ XC3G  top b3 cap_cmim w={wu} l={wu}
 XC3H  top b3 cap_cmim w={wu} l={wu}
 XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
 
-* bottom plates and wiring, wire estimate
-CbpF  bot vss {10*cbp}
-Cbp0  b0  vss {1*cbp}
-Cbp1  b1  vss {2*cbp}
-Cbp2  b2  vss {4*cbp}
-Cbp3  b3  vss {8*cbp}
-Cwt   top vss {6*cbp}
 .ends ssf_n_array_c2
 
 * -----------------------------------------------------------------------------
@@ -137,20 +123,15 @@ XM4P  outp vbn vss vss sg13_lv_nmos w=320u l=0.5u ng=320  ; 320 units of 2.5 uA 
 XM4N  outn vbn vss vss sg13_lv_nmos w=320u l=0.5u ng=320  ; matched to XM4P
 
 * C1 from X to the output
-XC1P  xp outp s0 s1 s2 s3 vss ssf_n_array    wu=9.85u wsw=7.2u cbp=5f  ; 147 fF units, 2.36 pF at code 0, sets f0 and Q with C2; wide switches keep their resistance out of Q
-XC1N  xn outn s0 s1 s2 s3 vss ssf_n_array    wu=9.85u wsw=7.2u cbp=5f  ; matched to the P side
+XC1P  xp outp s0 s1 s2 s3 vss ssf_n_array    wu=9.85u wsw=7.2u  ; 147 fF units, 2.36 pF at code 0, sets f0 and Q with C2; wide switches keep their resistance out of Q
+XC1N  xn outn s0 s1 s2 s3 vss ssf_n_array    wu=9.85u wsw=7.2u  ; matched to the P side
 
 * C2 from the output to ground
-XC2P  outp vss s0 s1 s2 s3 vss ssf_n_array_c2 wu=8.8u wsw=2u cbp=3f    ; 118 fF units, 1.18 pF fixed, sets f0 and Q
-XC2N  outn vss s0 s1 s2 s3 vss ssf_n_array_c2 wu=8.8u wsw=2u cbp=3f    ; matched to the P side
+XC2P  outp vss s0 s1 s2 s3 vss ssf_n_array_c2 wu=8.8u wsw=2u    ; 118 fF units, 1.18 pF fixed, sets f0 and Q
+XC2N  outn vss s0 s1 s2 s3 vss ssf_n_array_c2 wu=8.8u wsw=2u    ; matched to the P side
 
 * CZ from input to output, in parallel with Cgs of M1
-XCZP  inp outp s0 s1 s2 s3 vss ssf_n_array    wu=2.47u wsw=1u cbp=0.5f  ; 9.3 fF units, 0.15 pF at code 0, with Cgs of M1 sets the zero
-XCZN  inn outn s0 s1 s2 s3 vss ssf_n_array    wu=2.47u wsw=1u cbp=0.5f  ; matched to the P side
+XCZP  inp outp s0 s1 s2 s3 vss ssf_n_array    wu=2.47u wsw=1u  ; 9.3 fF units, 0.15 pF at code 0, with Cgs of M1 sets the zero
+XCZN  inn outn s0 s1 s2 s3 vss ssf_n_array    wu=2.47u wsw=1u  ; matched to the P side
 
-* wiring, wire estimate
-CwXP  xp   vss 20f
-CwXN  xn   vss 20f
-CwOP  outp vss 30f
-CwON  outn vss 30f
 .ends ssf_n

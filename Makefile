@@ -14,14 +14,15 @@ COSIM_RTL := rtl/maulband_trim.sv rtl/maulband_trim_cosim.sv
 
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON)
 LAYOUT    := build/layout/ssf_n.gds
+MERGED    := build/extracted/ssf_n_merged.spice
 
-.PHONY: all cosim layout layout-picture logic-bench logic-reset tests check
+.PHONY: all cosim layout layout-picture extracted logic-bench logic-reset tests check
 
 # -----------------------------------------------------------------------------
 # Main job: the typical chain
 # -----------------------------------------------------------------------------
 
-all: cosim
+all: cosim extracted
 	$(SIGNOFF) sim signoff/maulband.toml chain --corner tt
 	@cat build/signoff/maulband.sim.chain/spec/table.md
 
@@ -31,7 +32,8 @@ all: cosim
 
 # Own tests of the measurement code, then every sign-off configuration. The
 # pending list is printed first so that every open row is seen in the log.
-# The layout of ssf_n is built first, because its configuration signs it off.
+# The layout of ssf_n and its merged extraction are built first, because the
+# configurations simulate them.
 tests:
 	@mkdir -p build
 	@for test in tests/test_*.tcl; do \
@@ -40,7 +42,7 @@ tests:
 	    grep -q "Failed	0$$" build/$$(basename $$test .tcl).log || exit 1; \
 	done
 
-check: cosim layout
+check: cosim extracted
 	@mkdir -p build
 	@$(MAKE) -s tests
 	@echo "Pending rows (signoff/pending):"
@@ -78,6 +80,14 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/ssf_n.py
 	$(KLAYOUT) layout/ssf_n.py
+
+# Magic writes each finger as a device of its own; the merged netlist gives
+# each transistor its fingers as ng, as the schematic does.
+extracted: $(MERGED)
+
+$(MERGED): $(LAYOUT) layout/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/ssf_n.toml ssf_n -D merged= --out build/signoff/extract
+	$(TCLSH) layout/merge_fingers.tcl build/extracted/ssf_n.spice $@
 
 layout-picture:
 	$(KLAYOUT) layout/ssf_n.py --png doc/ssf_n_layout.png

@@ -25,7 +25,7 @@ XM30  core_n       cascode_p    mirror_out   vdd  sg13_lv_pmos w=16u  l=0.5u ng=
 XM31  core_p       cascode_p    mirror_in    vdd  sg13_lv_pmos w=16u  l=0.5u ng=2   ; same density as XM4, Vsg tracks
 XM5   core_p       en           core_switch  vss  sg13_lv_nmos w=4u   l=0.13u       ; short, 9 nA off at ff_hot
 XM32  core_switch  core_gate    core_d       vss  sg13_lv_nmos w=16u  l=0.5u ng=2   ; wide, low Vgs for ss_cold headroom
-XM33  core_gate    core_d       vss          vss  sg13_lv_nmos w=4u   l=0.5u ng=4   ; 1/3 unit density, core_d 50 to 80 mV below core_n
+XM33  core_gate    core_d       vss          vss  sg13_lv_nmos w=3u   l=0.5u ng=3   ; 0.46 unit density, core_d about 55 mV below core_n
 XM34  core_gate    core_p       vdd          vdd  sg13_lv_pmos w=8u   l=1u          ; long, its current moves 2% at most over supply
 
 * -----------------------------------------------------------------------------
@@ -78,7 +78,7 @@ XM15  vbn          vbn          vss          vss  sg13_lv_nmos w=16u  l=0.5u ng=
 XM16  vbp_tail     core_n       vss          vss  sg13_lv_nmos w=21u  l=0.5u ng=21  ; 21 units, 50 uA at 0.29 V
 XM43  vbp_switch   vbp_gate     vbp_tail     vss  sg13_lv_nmos w=20u  l=0.5u ng=2   ; wide, low Vgs for ss_cold headroom
 XM17  vbp          en           vbp_switch   vss  sg13_lv_nmos w=4u   l=0.13u       ; 0.2 V drop at 50 uA
-XM44  vbp_gate     vbp_tail     vss          vss  sg13_lv_nmos w=4u   l=0.5u ng=4   ; matched to XM33
+XM44  vbp_gate     vbp_tail     vss          vss  sg13_lv_nmos w=3u   l=0.5u ng=3   ; matched to XM33
 XM45  vbp_gate     core_p       vdd          vdd  sg13_lv_pmos w=8u   l=1u          ; matched to XM34
 XM18  vbp          vbp          vdd          vdd  sg13_lv_pmos w=80u  l=0.5u ng=20  ; 20 units, 0.8 mS against 7.4 pF
 

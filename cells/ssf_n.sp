@@ -123,8 +123,8 @@ XM4P  outp vbn vss vss sg13_lv_nmos w=320u l=0.5u ng=320  ; 320 units of 2.5 uA 
 XM4N  outn vbn vss vss sg13_lv_nmos w=320u l=0.5u ng=320  ; matched to XM4P
 
 * C1 from X to the output
-XC1P  xp outp s0 s1 s2 s3 vss ssf_n_array    wu=9.85u wsw=7.2u  ; 147 fF units, 2.36 pF at code 0, sets f0 and Q with C2; wide switches keep their resistance out of Q
-XC1N  xn outn s0 s1 s2 s3 vss ssf_n_array    wu=9.85u wsw=7.2u  ; matched to the P side
+XC1P  xp outp s0 s1 s2 s3 vss ssf_n_array    wu=9.85u wsw=16u   ; 147 fF units, 2.36 pF at code 0, sets f0 and Q with C2; wide switches keep Q flat over the codes
+XC1N  xn outn s0 s1 s2 s3 vss ssf_n_array    wu=9.85u wsw=16u   ; matched to the P side
 
 * C2 from the output to ground
 XC2P  outp vss s0 s1 s2 s3 vss ssf_n_array_c2 wu=8.8u wsw=2u    ; 118 fF units, 1.18 pF fixed, sets f0 and Q

@@ -63,7 +63,7 @@ Cbp3  b3  vss {8*cbp}
 Cwt   top vss {7*cbp}
 .ends ssf_p_array
 
-* C2, 9 fixed units. The output node's own capacitance (junctions, gates,
+* C2, 8 fixed units. The output node's own capacitance (junctions, gates,
 * wiring) stands in for the rest, so that C2 with it scales with the code as
 * C1 does and Q holds from code 0 to 15.
 .subckt ssf_p_array_c2 top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
@@ -75,7 +75,6 @@ XCF5  top bot cap_cmim w={wu} l={wu}
 XCF6  top bot cap_cmim w={wu} l={wu}
 XCF7  top bot cap_cmim w={wu} l={wu}
 XCF8  top bot cap_cmim w={wu} l={wu}
-XCF9  top bot cap_cmim w={wu} l={wu}
 
 * bit 0
 XC0A  top b0 cap_cmim w={wu} l={wu}
@@ -105,7 +104,7 @@ XC3H  top b3 cap_cmim w={wu} l={wu}
 XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
 
 * bottom plates and wiring, wire estimate
-CbpF  bot vss {9*cbp}
+CbpF  bot vss {8*cbp}
 Cbp0  b0  vss {1*cbp}
 Cbp1  b1  vss {2*cbp}
 Cbp2  b2  vss {4*cbp}
@@ -145,8 +144,8 @@ XC1P  outp xp s0 s1 s2 s3 vss ssf_p_array    wu=4.92u wsw=4.3u cbp=2f   ; 37 fF 
 XC1N  outn xn s0 s1 s2 s3 vss ssf_p_array    wu=4.92u wsw=4.3u cbp=2f   ; matched to the P side
 
 * C2 from the output to ground
-XC2P  outp vss s0 s1 s2 s3 vss ssf_p_array_c2 wu=11.52u wsw=4.7u cbp=4f ; 202 fF units, 1.82 pF fixed, sets f0 and Q
-XC2N  outn vss s0 s1 s2 s3 vss ssf_p_array_c2 wu=11.52u wsw=4.7u cbp=4f ; matched to the P side
+XC2P  outp vss s0 s1 s2 s3 vss ssf_p_array_c2 wu=12.2u wsw=4.7u cbp=4f  ; 227 fF units, 1.81 pF fixed, sets f0 and Q
+XC2N  outn vss s0 s1 s2 s3 vss ssf_p_array_c2 wu=12.2u wsw=4.7u cbp=4f  ; matched to the P side
 
 * CZ from the output to the input, in parallel with Cgs of M1
 XCZP  outp inp s0 s1 s2 s3 vss ssf_p_array    wu=1.22u wsw=1.1u cbp=0.5f ; 2.3 fF units, 0.04 pF at code 0, with Cgs of M1 sets the zero

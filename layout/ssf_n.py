@@ -16,7 +16,7 @@ import klayout.db as db
 # units a side, the others sixteen.
 ARRAYS = [
     # top              bottom             unit   switch  outer       inner
-    (("xp", "xn"),     ("outp", "outn"),  9.85,  7.2,    "F3F12F3F", "2F3FF3F0"),   # C1
+    (("xp", "xn"),     ("outp", "outn"),  9.85,  16.0,    "F3F12F3F", "2F3FF3F0"),   # C1
     (("outp", "outn"), ("vss", "vss"),    8.8,   2.0,    "d3F12F3d", "d2F3F3F0"),   # C2
     (("inp", "inn"),   ("outp", "outn"),  2.47,  1.0,    "F3F12F3F", "2F3FF3F0"),   # CZ
 ]

@@ -86,3 +86,38 @@ the same form, with what the first circuits showed.
 |    |                                              |          | smallest MIM units (2 fF), so CZ' is still   |                                              |
 |    |                                              |          | mostly Cgs and the zero scales through C1    |                                              |
 +----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+
+3 Review of the first circuits
+==============================
+
+The first whole circuit was read and run at the three corners and at chosen
+temperatures and supplies, and the revised trim plan was then reviewed once
+more. These cases went into the corner and layout step.
+
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| #  | Failing case                                 | Severity | Fix or reason for none                       | Covered by                                   |
++====+==============================================+==========+==============================================+==============================================+
+| 19 | At a fixed code the cut-off followed the     | blocking | Every drain of the bias core and of its      | project row ``drift`` at every corner, with  |
+|    | supply: -9% for -10% of vdd, and a part      |          | copies is held against vdd (low-voltage      | the trim at 27 C and 1.2 V; ``bias_supply``  |
+|    | trimmed at 27 C and 1.2 V landed near 215    |          | cascodes and two regulated drains), so the   | bench                                        |
+|    | MHz at ss_cold                               |          | unit currents move 0.33% at most from 1.08   |                                              |
+|    |                                              |          | to 1.32 V                                    |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 20 | The code range was not centred: ff with bcs  | serious  | Code 0 near 330 MHz at tt on the extracted   | ``chain`` prints the found code and both     |
+|    | passives ran out of codes (range_high)       |          | first biquad, and the steadier bias narrowed | range flags at every corner; crossing runs;  |
+|    |                                              |          | the process spread to 0.85 to 1.20 of tt     | ``trim_span``                                |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 21 | The ssf_n and ssf_p Q fell by 12% from code  | serious  | C2 arrays with fewer fixed units than C1 (10 | ``trim_span`` on the extracted netlist at    |
+|    | 0 to 15, so the ripple reached 1.6 dB at     |          | in ssf_n, 8 in ssf_p), so that the output    | every corner; ``chain`` prints the ripple at |
+|    | code 0 and a Q rising with the code would    |          | node's own capacitance takes the place of    | codes 0 and 15                               |
+|    | narrow the trim span                         |          | the rest, and wider C1 switches in ssf_n     |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 22 | The trim compression row compared a search   | serious  | The test-mode AC reference and the cut-off   | ``trim_compression``, ``drift``              |
+|    | at 27 C with an AC run at the corner         |          | at the found code run at 27 C and 1.2 V like |                                              |
+|    |                                              |          | the search; every other row at the corner    |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 23 | A full-scale 200 MHz tone compresses the     | serious  | None within 6 mW. Three attempts in the      | project row ``fullscale_compression``,       |
+|    | sections by 4.3 dB at tt and 19 dB at        |          | failure notes reached 1.46 dB at tt and      | listed as missed                             |
+|    | ss_cold                                      |          | broke headroom on the way; class-AB sections |                                              |
+|    |                                              |          | are a change of architecture                 |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+

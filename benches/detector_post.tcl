@@ -5,6 +5,8 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 if {[info exists env(SIGNOFF_DIR)]} { cd $env(SIGNOFF_DIR) }
 
+namespace eval detector {}
+
 # --------------------------------------------------------------------
 # Settings
 # --------------------------------------------------------------------
@@ -13,14 +15,15 @@ set tramp      300e-9
 set db_per_s   2e6
 set window     16e-9
 set step_db    0.5
+set periods    4
 
 # --------------------------------------------------------------------
-# Trip of one run
+# Level bench: trip of one stand-in ramp
 # --------------------------------------------------------------------
 # The output samples for the step are taken 0.25 dB of ramp either side
 # of the trip, and the step is scaled by the amplitude ratio measured
 # between them.
-proc trip {file} {
+proc detector::ramp_trip {file} {
     global freq tramp db_per_s window step_db
     set data [measure::read_wrdata $file]
     set t    [dict get $data time]
@@ -52,12 +55,142 @@ proc trip {file} {
     return [list $trip_db $step_mv]
 }
 
-# --------------------------------------------------------------------
-# Figures
-# --------------------------------------------------------------------
-lassign [trip detector_equal.txt] trip_equal step_equal
-lassign [trip detector_shift.txt] trip_shift step_shift
+proc detector::level {} {
+    lassign [ramp_trip detector_equal.txt] trip_equal step_equal
+    lassign [ramp_trip detector_shift.txt] trip_shift step_shift
 
-measure::figure trip_db       $trip_equal
-measure::figure trip_shift_db [expr {$trip_shift - $trip_equal}]
-measure::figure gain_step_mv  $step_equal
+    measure::figure trip_db       $trip_equal
+    measure::figure trip_shift_db [expr {$trip_shift - $trip_equal}]
+    measure::figure gain_step_mv  $step_equal
+}
+
+# --------------------------------------------------------------------
+# Trip bench: filter transfer
+# --------------------------------------------------------------------
+# Gain in dB from the pins to the ssf_p outputs, from an AC file of
+# frequency, real and imaginary part.
+proc detector::transfer {file} {
+    set data [measure::read_wrdata $file]
+    set f [measure::column $data frequency]
+    return [list $f [measure::gain_db [measure::column $data re] [measure::column $data im]]]
+}
+
+# Slope of the gain at frequency in dB per percent, positive where the
+# gain falls.
+proc detector::slope {f gain frequency} {
+    set below [measure::value_at $f $gain [expr {0.99 * $frequency}]]
+    set above [measure::value_at $f $gain [expr {1.01 * $frequency}]]
+    set slope [expr {($below - $above) / 2}]
+    if {$slope <= 0} {
+        error "detector: gain does not fall at [format %.1f [expr {$frequency / 1e6}]] MHz (slope $slope dB/%)"
+    }
+    return $slope
+}
+
+# --------------------------------------------------------------------
+# Trip bench: chirp
+# --------------------------------------------------------------------
+# Output-to-pin ratio in dB and the chirp frequency where cmp crosses
+# mid-supply on the given edge after t0, from tones fitted over whole
+# periods of that frequency.
+proc detector::chirp_ratio {data edge t0 t1 level} {
+    global periods
+    set t   [measure::column $data time]
+    set cmp [measure::column $data cmp]
+    set t_trip [measure::cross $t $cmp $level $edge $t0]
+    if {$t_trip > $t1} {
+        error "detector: cmp makes no $edge edge between [format %.4g $t0] and [format %.4g $t1] s"
+    }
+    set f [expr {1e9 * [measure::interpolate $t [measure::column $data freq] $t_trip]}]
+    set span [expr {$periods / $f}]
+    set start [expr {$t_trip - $span / 2}]
+    set end [expr {$t_trip + $span / 2}]
+    set out [measure::tone $t [measure::column $data out] $f $start $end]
+    set pins [measure::tone $t [measure::column $data pins] $f $start $end]
+    return [list [expr {20 * log10($out / $pins)}] $f]
+}
+
+# The sweep starts where the frequency first leaves its held value and
+# turns at its highest point. cmp must be low before the sweep, high at
+# the turn and low again at the end, so that each edge is a trip.
+proc detector::chirp {file} {
+    set data [measure::read_wrdata $file]
+    set t [measure::column $data time]
+    set freq [measure::column $data freq]
+    set cmp [measure::column $data cmp]
+
+    set held [lindex $freq 0]
+    set start {}
+    set turn_index 0
+    set index 0
+    foreach ti $t fi $freq {
+        if {$start eq {} && $fi > $held * (1 + 1e-6)} {
+            set start $ti
+        }
+        if {$fi > [lindex $freq $turn_index]} {
+            set turn_index $index
+        }
+        incr index
+    }
+    if {$start eq {} || $turn_index == [llength $t] - 1} {
+        error "detector: $file holds no chirp up and down"
+    }
+    set turn [lindex $t $turn_index]
+    set end [lindex $t end]
+
+    set vdd [tcl::mathfunc::max {*}$cmp]
+    if {$vdd < 0.5} {
+        error "detector: cmp never went high in $file"
+    }
+    set level [expr {$vdd / 2}]
+    if {[measure::interpolate $t $cmp $start] > $level} {
+        error "detector: cmp already high at the start of the sweep, the trip lies below it"
+    }
+    if {[measure::interpolate $t $cmp $turn] < $level} {
+        error "detector: cmp low at the turn, the trip lies above the sweep"
+    }
+    if {[lindex $cmp end] > $level} {
+        error "detector: cmp still high at the end of the sweep"
+    }
+    return [list [chirp_ratio $data rise $start $turn $level] [chirp_ratio $data fall $turn $end $level]]
+}
+
+# --------------------------------------------------------------------
+# Trip bench: figures
+# --------------------------------------------------------------------
+# The trip is read against G0 less 3 dB in normal mode, where the trim
+# is judged. The test-mode loss is added, because the search compares
+# the output while the detector loads it. Mismatch moves the cut-off of
+# one code by several percent, so the slope and the loss are read at the
+# trip rather than at 250 MHz.
+proc detector::trip {} {
+    lassign [transfer detector_trip_normal.txt] f normal
+    lassign [transfer detector_trip_test.txt] f_test test
+    lassign [chirp detector_trip.txt] up down
+    lassign $up up_db up_freq
+    lassign $down down_db down_freq
+    set trip_freq [expr {($up_freq + $down_freq) / 2}]
+
+    set g0 [lindex $normal 0]
+    set slope [slope $f $normal $trip_freq]
+    set test_loss [expr {[measure::value_at $f $normal $trip_freq] - [measure::value_at $f_test $test $trip_freq]}]
+    set trip_db [expr {($up_db + $down_db) / 2 + $test_loss - ($g0 - 20 * log10(sqrt(2)))}]
+
+    measure::figure g0_db             $g0
+    measure::figure trip_mhz          [expr {$trip_freq / 1e6}]
+    measure::figure slope_db_per_pct  $slope
+    measure::figure test_loss_db      $test_loss
+    measure::figure trip_lag_db       [expr {$down_db - $up_db}]
+    measure::figure trip_db           $trip_db
+    measure::figure trip_error_pct    [expr {$trip_db / $slope}]
+}
+
+# --------------------------------------------------------------------
+# Main
+# --------------------------------------------------------------------
+set bench [lindex $argv 0]
+if {$bench ni {level trip}} {
+    puts stderr "usage: detector_post.tcl level|trip"
+    exit 1
+}
+detector::$bench

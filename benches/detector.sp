@@ -4,13 +4,14 @@ detector trip with equal and shifted input levels
 * ====================================================================
 
 * --------------------------------------------------------------------
-* Supplies and bias stand-in
+* Supplies and bias
 * --------------------------------------------------------------------
+* The bias cell itself, because the detector tails add about 25 pF to
+* vbn when test rises, which a weak stand-in takes microseconds to charge.
 Vdd  vdd 0 {vdd}
-Ibn  vdd vbn 2.5u
-XMBN vbn vbn 0 0 sg13_lv_nmos w=1u l=0.5u
-Ibp  vbp 0 2.5u
-XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u
+Ven  esrc 0 {vdd}
+Ren  esrc en 100
+XBIAS vdd 0 en enb vbn vbp bias
 
 Vtest tsrc 0 PULSE(0 {vdd} 1n 100p 100p 1 2)
 Rtest tsrc test 100
@@ -34,7 +35,8 @@ XREF dp dn outr vcm vbn vbp test vdd 0 rectifier
 * The tone holds at -2 dB of aref for 300 ns while the couplings settle,
 * then rises by 2 dB per microsecond to +2 dB. The span covers the
 * attenuator spread, which moves the reference by about 1 dB at the corners.
-.param aref=0.0207 vfcm=0.8 tramp=300n
+* aref is the tap amplitude at tt.
+.param aref=0.0184 vfcm=0.8 tramp=300n
 .func gain_ramp() {pow(10, (2*min(max((time-tramp)/2u, 0), 1) - 1)/10)}
 Bfp fsp 0 V = vfcm + 0.5*aref*gain_ramp()*sin(2*3.14159265*fin*time)
 Bfn fsn 0 V = vfcm - 0.5*aref*gain_ramp()*sin(2*3.14159265*fin*time)

@@ -8,26 +8,40 @@
 * --------------------------------------------------------------------
 XMIP testb test vdd vdd sg13_lv_pmos w=1u l=0.13u       ; logic inverter
 XMIN testb test vss vss sg13_lv_nmos w=0.5u l=0.13u     ; logic inverter
-XMGN pb test  vbp vss sg13_lv_nmos w=1u l=0.13u         ; transmission gate for vbp
-XMGP pb testb vbp vdd sg13_lv_pmos w=1u l=0.13u         ; transmission gate for vbp
-XMGU pb test  vdd vdd sg13_lv_pmos w=1u l=0.13u         ; holds the sources off
+XMGP nb test vbn vss sg13_lv_nmos w=1u l=0.13u          ; passes a gate line only
+XMGN nb testb vss vss sg13_lv_nmos w=0.5u l=0.13u       ; holds the sinks off
+XMH  hdr testb vdd vdd sg13_lv_pmos w=4u l=0.13u        ; header of the preamplifier loads
 
 * --------------------------------------------------------------------
-* Input stage
+* Preamplifier
 * --------------------------------------------------------------------
-XMT  tail pb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4     ; 8 units
-XM1  d1 inn tail vdd sg13_lv_pmos w=20u l=1u ng=2       ; 20 um2 for offset, low Vgs for the 0.4 V input level
-XM2  o1 inp tail vdd sg13_lv_pmos w=20u l=1u ng=2       ; 20 um2 for offset
-XM3  d1 d1 vss vss sg13_lv_nmos w=4u l=0.5u             ; mirror load
-XM4  o1 d1 vss vss sg13_lv_nmos w=4u l=0.5u             ; mirror load
-XMPD o1 testb vss vss sg13_lv_nmos w=0.5u l=0.13u       ; keeps the second stage off
+* The valley detectors sit one Vsg above vcm, so the pair is NMOS. Its
+* resistor loads keep the large gates off a high-impedance node, so that
+* the comparator stays fast at small overdrive.
+XMT1 tail1 nb vss vss sg13_lv_nmos w=8u l=0.5u ng=8     ; 8 units, 20 uA
+XM1  p1 inp tail1 vss sg13_lv_nmos w=80u l=2u ng=8      ; 160 um2 for 0.3 mV of Vt sigma
+XM2  p2 inn tail1 vss sg13_lv_nmos w=80u l=2u ng=8      ; matched to XM1
+XRL1 hdr p1 vss rppd w=1u l=190u b=0                    ; 49 k, 0.5 V drop, gain about 9
+XRL2 hdr p2 vss rppd w=1u l=190u b=0                    ; 49 k
 
 * --------------------------------------------------------------------
 * Second stage
 * --------------------------------------------------------------------
-XM5  o2 o1 vss vss sg13_lv_nmos w=6.6u l=0.5u           ; trimmed for zero systematic offset
-XM6  o2 pb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4       ; 8 units
-XMPD2 o2 testb vss vss sg13_lv_nmos w=0.5u l=0.13u     ; cmp low when off, XM5 sees no Vds
+* cmp is high when inn (the filter side) lies above inp, which is a
+* filter tone smaller than the reference.
+XMT2 tail2 nb vss vss sg13_lv_nmos w=4u l=0.5u ng=4     ; 4 units, 10 uA
+XM3  d1 p2 tail2 vss sg13_lv_nmos w=8u l=0.5u ng=2      ; offset divided by the preamplifier gain
+XM4  o1 p1 tail2 vss sg13_lv_nmos w=8u l=0.5u ng=2      ; matched to XM3
+XM5  d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.5u             ; mirror load, small for speed
+XM6  o1 d1 vdd vdd sg13_lv_pmos w=4u l=0.5u             ; matched to XM5
+XMPU o1 test vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; keeps the third stage off
+
+* --------------------------------------------------------------------
+* Third stage
+* --------------------------------------------------------------------
+XM7  o2 o1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; twice XM6 for zero systematic offset
+XM8  o2 nb vss vss sg13_lv_nmos w=4u l=0.5u ng=4        ; 4 units, 10 uA
+XMPD o2 testb vss vss sg13_lv_nmos w=0.5u l=0.13u       ; cmp low when off
 Cwo2 o2 vss 5f                                          ; wire estimate
 
 * --------------------------------------------------------------------

@@ -12,20 +12,23 @@ XMIN testb test vss vss sg13_lv_nmos w=0.5u l=0.13u     ; logic inverter
 * --------------------------------------------------------------------
 * Signal divider
 * --------------------------------------------------------------------
-* The switch sits at the centre of the string, on the pin common mode,
-* so that its resistance adds to the tapped part and moves k least.
-XRAP inp dp vss rppd w=1u l=5.34u b=0                   ; 1.46 k
-XRBP dp  cp vss rppd w=1u l=9.07u b=0                   ; 2.42 k
+* k is 0.575, set from the measured gain of 0.797 from the pins to the
+* ssf_p outputs at tt. The first string assumed 0.9 and tripped 3% of
+* cut-off early. The switch sits at the centre of the string, on the pin
+* common mode, so that its resistance adds to the tapped part and moves k
+* least.
+XRAP inp dp vss rppd w=2u l=12.86u b=0                  ; 1.70 k, 2 um wide for matching
+XRBP dp  cp vss rppd w=2u l=16.55u b=0                  ; 2.17 k
 XMSW cp testb cn vdd sg13_lv_pmos w=20u l=0.13u ng=4    ; 240 ohm, part of the tapped resistance
-XRBN cn  dn vss rppd w=1u l=9.07u b=0                   ; 2.42 k
-XRAN dn inn vss rppd w=1u l=5.34u b=0                   ; 1.46 k
+XRBN cn  dn vss rppd w=2u l=16.55u b=0                  ; 2.17 k
+XRAN dn inn vss rppd w=2u l=12.86u b=0                  ; 1.70 k
 
 * --------------------------------------------------------------------
 * Shared rectifier bias
 * --------------------------------------------------------------------
 XMVS vt testb vdd vdd sg13_lv_pmos w=2u l=0.3u          ; header, off in normal mode
-XRVT vt  vcm vss rppd w=0.5u l=43u b=0                  ; 22.5 k
-XRVB vcm vss vss rppd w=0.5u l=53u b=0                  ; 27.5 k, vcm near 0.55 vdd
+XRVT vt  vcm vss rppd w=0.5u l=72u b=0                  ; 36.7 k
+XRVB vcm vss vss rppd w=0.5u l=24u b=0                  ; 12.2 k, vcm near 0.25 vdd
 XCV  vcm vss cap_cmim w=14u l=14u                       ; 0.3 pF, AC ground for the gate bias resistors, bottom plate on vss
 
 .ends divider

@@ -42,6 +42,7 @@ XMPU o1 test vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; keeps the third stage 
 XM7  o2 o1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; twice XM6 for zero systematic offset
 XM8  o2 nb vss vss sg13_lv_nmos w=4u l=0.5u ng=4        ; 4 units, 10 uA
 XMPD o2 testb vss vss sg13_lv_nmos w=0.5u l=0.13u       ; cmp low when off
+XMPK o2 vdd vss vss sg13_lv_nmos w=0.5u l=40u           ; 2 uA, cmp low while test is high and the bias still off
 Cwo2 o2 vss 5f                                          ; wire estimate
 
 * --------------------------------------------------------------------

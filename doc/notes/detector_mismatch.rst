@@ -24,7 +24,7 @@ third was made.
 |         | tails of 80 and 104 um2, NMOS comparator     |             |         |
 |         | with a resistor-loaded preamplifier          |             |         |
 +---------+----------------------------------------------+-------------+---------+
-| 2       | Third stage, AC coupling between the stages, | -0.16%      | 1.07%   |
+| 2       | Third stage, AC coupling between the stages, | -0.23%      | 1.06%   |
 |         | tails of 320 and 416 um2, load resistors     | (30 runs)   |         |
 |         | 2 um wide                                    |             |         |
 +---------+----------------------------------------------+-------------+---------+
@@ -41,6 +41,6 @@ Fix. Attempt 2 raised the signal at the followers to about 160 mV per side
 at the trip and the sensitivity to 12 mV/dB (``detector`` bench, tt,
 schematic), which divides every offset after the gain stages by 2.5. The
 larger tails and resistors hold the gain of the two paths together. The
-rows are met: mean -0.16% and three sigma 1.07% of cut-off, with every
-sample between -0.63% and +0.62%. The detector draws 0.61 mA in test mode
+rows are met: mean -0.23% and three sigma 1.06% of cut-off, with every
+sample between -0.71% and +0.54%. The detector draws 0.61 mA in test mode
 and nothing more in normal mode.

@@ -14,7 +14,7 @@ run), so the reference sat 0.96 dB above the -3 dB level at 250 MHz, or
 0.13 dB, and the test-mode load of the detector added 0.01 dB.
 
 Fix. The divider string was set to k = 0.575 from the measured gain, with
-the resistors 2 um wide for matching. The trip now reads -0.09% at tt
+the resistors 2 um wide for matching. The trip now reads -0.14% at tt
 (``signoff sim`` of ``detector_trip``, tt, schematic), and the chain finds
 code 9 at 249.8 MHz (``signoff sim`` of ``chain``, tt, schematic). The
 compression of the trim tone is not part of this figure. It moves the

@@ -17,6 +17,10 @@ set window     16e-9
 set step_db    0.5
 set periods    4
 
+# The divider places the trip this far above the -3 dB point, in percent
+# of cut-off, to centre the error of the search on its code step.
+set centre_pct 2.0
+
 # --------------------------------------------------------------------
 # Level bench: trip of one stand-in ramp
 # --------------------------------------------------------------------
@@ -159,11 +163,12 @@ proc detector::chirp {file} {
 # Trip bench: figures
 # --------------------------------------------------------------------
 # The trip is read against G0 less 3 dB in normal mode, where the trim
-# is judged. The test-mode loss is added, because the search compares
+# is judged, and its error against the centre that the divider aims at. The test-mode loss is added, because the search compares
 # the output while the detector loads it. Mismatch moves the cut-off of
 # one code by several percent, so the slope and the loss are read at the
 # trip rather than at 250 MHz.
 proc detector::trip {} {
+    global centre_pct
     lassign [transfer detector_trip_normal.txt] f normal
     lassign [transfer detector_trip_test.txt] f_test test
     lassign [chirp detector_trip.txt] up down
@@ -182,7 +187,8 @@ proc detector::trip {} {
     measure::figure test_loss_db      $test_loss
     measure::figure trip_lag_db       [expr {$down_db - $up_db}]
     measure::figure trip_db           $trip_db
-    measure::figure trip_error_pct    [expr {$trip_db / $slope}]
+    measure::figure trip_pct          [expr {$trip_db / $slope}]
+    measure::figure trip_error_pct    [expr {$trip_db / $slope - $centre_pct}]
 }
 
 # --------------------------------------------------------------------

@@ -1,4 +1,4 @@
-detector_trip: trip of the detector through the filter, code 9, chirped tester tone
+detector_trip: trip of the detector through the filter, code 6, chirped tester tone
 
 * =============================================================================
 * detector_trip.sp    detector trip against the filter's own -3 dB level
@@ -33,9 +33,9 @@ Bfreq  chirp 0 v = 1e-9 * fchirp(time)
 * -----------------------------------------------------------------------------
 * Logic pins
 * -----------------------------------------------------------------------------
-* Code 9 is the code nearest 250 MHz at tt. The AC runs take normal and test
+* Code 6 is the code nearest 250 MHz at tt. The AC runs take normal and test
 * mode, the trip transient test mode.
-.param testmode=1 b0=1 b1=0 b2=0 b3=1
+.param testmode=1 b0=0 b1=1 b2=1 b3=0
 Ven    en_s  0 {vdd}
 Vtest  t_s   0 {testmode * vdd}
 Vc0    c0_s  0 {b0 * vdd}

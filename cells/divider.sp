@@ -12,16 +12,18 @@ XMIN testb test vss vss sg13_lv_nmos w=0.5u l=0.13u     ; logic inverter
 * --------------------------------------------------------------------
 * Signal divider
 * --------------------------------------------------------------------
-* k is 0.575, set from the measured gain of 0.797 from the pins to the
-* ssf_p outputs at tt. The first string assumed 0.9 and tripped 3% of
-* cut-off early. The switch sits at the centre of the string, on the pin
-* common mode, so that its resistance adds to the tapped part and moves k
-* least.
-XRAP inp dp vss rppd w=2u l=12.86u b=0                  ; 1.70 k, 2 um wide for matching
-XRBP dp  cp vss rppd w=2u l=16.55u b=0                  ; 2.17 k
+* k is 0.605. The measured gain of 0.797 from the pins to the ssf_p outputs
+* at tt puts the -3 dB level at k = 0.575 (the first string assumed 0.9 and
+* tripped 3% of cut-off early). k is raised from there by 0.44 dB, so that
+* the trip sits 2% of cut-off above the -3 dB point, half a step of the
+* codes near 250 MHz, and the search errs by at most half a step either
+* way. The switch sits at the centre of the string, on the pin common mode,
+* so that its resistance adds to the tapped part and moves k least.
+XRAP inp dp vss rppd w=2u l=11.92u b=0                  ; 1.58 k, 2 um wide for matching
+XRBP dp  cp vss rppd w=2u l=17.50u b=0                  ; 2.29 k
 XMSW cp testb cn vdd sg13_lv_pmos w=20u l=0.13u ng=4    ; 240 ohm, part of the tapped resistance
-XRBN cn  dn vss rppd w=2u l=16.55u b=0                  ; 2.17 k
-XRAN dn inn vss rppd w=2u l=12.86u b=0                  ; 1.70 k
+XRBN cn  dn vss rppd w=2u l=17.50u b=0                  ; 2.29 k
+XRAN dn inn vss rppd w=2u l=11.92u b=0                  ; 1.58 k
 
 * --------------------------------------------------------------------
 * Shared rectifier bias

@@ -149,16 +149,16 @@ test trip-known {trip above the -3 dB level reads positive} -body {
     list [near $text g0_db -2.0 0.001] [near $text trip_mhz 248.333 0.01] \
         [near $text slope_db_per_pct 0.25534 0.0001] [near $text test_loss_db 0.04934 0.001] \
         [near $text trip_lag_db 0.6 0.003] [near $text trip_db 0.15964 0.003] \
-        [near $text trip_error_pct 0.6252 0.01]
-} -result {ok ok ok ok ok ok ok}
+        [near $text trip_pct 0.6252 0.01] [near $text trip_error_pct -1.3748 0.01]
+} -result {ok ok ok ok ok ok ok ok}
 
 # Trip at 256.67 MHz, slope 0.34365 dB/%, loss 0.05270 dB.
 # trip_db = (-5.5 - 5.3) / 2 + 0.05270 + 5.0103 = -0.33700 dB
 test trip-below {trip below the -3 dB level reads negative} -body {
     set text [run_post [trip_case trip_below -2.0 0.05 -5.5 -5.3] trip]
     list [near $text trip_lag_db 0.2 0.003] [near $text trip_db -0.33700 0.003] \
-        [near $text trip_error_pct -0.9806 0.01]
-} -result {ok ok ok}
+        [near $text trip_pct -0.9806 0.01] [near $text trip_error_pct -2.9806 0.01]
+} -result {ok ok ok ok}
 
 # The mean of the two edges must not depend on which one comes first.
 test trip-edges-swapped {a negative lag moves only the lag figure} -body {
@@ -172,8 +172,15 @@ test trip-edges-swapped {a negative lag moves only the lag figure} -body {
 test trip-g0 {G0 is taken from the transfer, not assumed} -body {
     set text [run_post [trip_case trip_g0 -1.0 0.0 -4.2 -3.6] trip]
     list [near $text g0_db -1.0 0.001] [near $text trip_db 0.11030 0.003] \
-        [near $text trip_error_pct 0.8072 0.02]
+        [near $text trip_pct 0.8072 0.02]
 } -result {ok ok ok}
+
+# The trip-g0 case again: 0.8072% above the -3 dB point is 1.1928% below
+# the centre of 2%.
+test trip-centre {the error is the trip less the centre of 2%} -body {
+    set text [run_post [trip_case trip_centre -1.0 0.0 -4.2 -3.6] trip]
+    list [near $text trip_pct 0.8072 0.02] [near $text trip_error_pct -1.1928 0.02]
+} -result {ok ok}
 
 test trip-above-sweep {a trip the sweep never reaches fails} -body {
     run_post [trip_case trip_above -2.0 0.0 -7.0 -7.0] trip

@@ -81,6 +81,26 @@ proc code_sources {code} {
     return $lines
 }
 
+# The first line of an ngspice log that voids the run, or "". A singular
+# matrix met in the first Newton steps of an operating point is cured when
+# gmin or source stepping completes after it; anywhere else it voids the run.
+proc log_problem {log} {
+    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small}} {
+        if {[regexp -line "^.*$pattern.*$" $log line]} {
+            return $line
+        }
+    }
+    set last [string last "singular matrix" $log]
+    if {$last >= 0} {
+        set rest [string range $log $last end]
+        if {![regexp {stepping completed|Transient op finished successfully} $rest]} {
+            regexp -line "^.*singular matrix.*$" [string range $log [string last "\n" $log $last] end] line
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
 proc run_deck {name text} {
     set channel [open $name.sp w]
     puts $channel $text
@@ -91,10 +111,9 @@ proc run_deck {name text} {
     set channel [open $name.log r]
     set log [read $channel]
     close $channel
-    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix}} {
-        if {[regexp -line "^.*$pattern.*$" $log line]} {
-            error "chain: $name.sp: $line"
-        }
+    set problem [log_problem $log]
+    if {$problem ne ""} {
+        error "chain: $name.sp: $problem"
     }
 }
 

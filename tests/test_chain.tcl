@@ -185,4 +185,28 @@ test drift-zero {a missing production cut-off fails} -body {
     drift_pct 250e6 0
 } -returnCodes error -match glob -result {*production*}
 
+# -----------------------------------------------------------------------------
+# Simulator logs
+# -----------------------------------------------------------------------------
+
+test log-clean {a clean log voids nothing} -body {
+    log_problem "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+} -result {}
+
+test log-singular-cured {a singular matrix cured by gmin stepping voids nothing} -body {
+    log_problem "Warning: singular matrix:  check node xdut.dp\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+} -result {}
+
+test log-singular-late {a singular matrix after the last completed stepping voids the run} -body {
+    log_problem "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node xdut.dp\n"
+} -result {Warning: singular matrix:  check node xdut.dp}
+
+test log-error {an error voids the run even after a completed stepping} -body {
+    log_problem "Note: Dynamic gmin stepping completed\nError: no such vector h\n"
+} -result {Error: no such vector h}
+
+test log-timestep {timestep too small voids the run} -body {
+    log_problem "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n"
+} -result {doAnalyses: TRAN:  Timestep too small; time = 1e-9}
+
 cleanupTests

@@ -22,8 +22,8 @@ that covers it. A later part that brings its covering test is named as such.
 |    | ssf_p, about 3 dB of compression             |          | divider taps after it                        | against the AC gain, row                     |
 |    |                                              |          |                                              | ``trim_compression`` (0.2 dB)                |
 +----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
-| 3  | Detector offset of a source-coupled          | serious  | Active rectifiers with a matched gain of     | detector mismatch run with the chain, with   |
-|    | rectifier is 2.6 to 6% of cut-off at one     |          | about 4, budget in mV at the comparator      | the model step (pending)                     |
+| 3  | Detector offset of a source-coupled          | serious  | Active rectifiers with a matched gain of     | rows ``detector_trip_mean`` and              |
+|    | rectifier is 2.6 to 6% of cut-off at one     |          | about 4, budget in mV at the comparator      | ``detector_trip_3sigma`` (30 samples, tt)    |
 |    | sigma                                        |          |                                              |                                              |
 +----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | 4  | Code 0 covers only -23%, a slow die lands    | serious  | Steps of 1/16 of the code-0 capacitance      | ``chain`` prints ``cutoff_code0_mhz`` and    |
@@ -52,7 +52,7 @@ that covers it. A later part that brings its covering test is named as such.
 | 11 | The zero capacitor of ssf_n has no room      | serious  | gm2 = 2 gm1 in ssf_n                         | model fits of fz at codes 0 and 15 (pending) |
 |    | beside Cgs of M1                             |          |                                              |                                              |
 +----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
-| 12 | MIM area omits the dummy rings               | minor    | Budget raised to about 31,000 um2            | area figure of the drawn biquad (pending)    |
+| 12 | MIM area omits the dummy rings               | minor    | Budget raised to about 31,000 um2            | area figure of the drawn first biquad        |
 +----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | 13 | Power-down bench with the gate netlist needs | minor    | Start from the power-down state, long        | ``pd`` bench run time in CI                  |
 |    | 50 us of simulated time                      |          | maximum step                                 |                                              |
@@ -72,10 +72,10 @@ the same form, with what the first circuits showed.
 |    | bias of M2, so the section compresses while  |          | w0/Q), so M2 needs gm/Id below 8, which      |                                              |
 |    | every small-signal row passes                |          | raises node X into the follower's headroom   |                                              |
 +----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
-| 15 | Offset of the rectifier gain stage ahead of  | serious  | AC coupling after the gain stage as well     | detector mismatch run (pending)              |
-|    | the trip is not in the trim budget           |          |                                              |                                              |
+| 15 | Offset of the rectifier gain stage ahead of  | serious  | AC coupling after the gain stage as well     | rows ``detector_trip_mean`` and              |
+|    | the trip is not in the trim budget           |          |                                              | ``detector_trip_3sigma``                     |
 +----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
-| 16 | Trimming again at each corner hides the      | serious  | Trim at 27 C and 1.2 V, then measure at the  | corner chain runs (pending)                  |
+| 16 | Trimming again at each corner hides the      | serious  | Trim at 27 C and 1.2 V, then measure at the  | ``chain`` at every corner, row ``drift``     |
 |    | drift after a production trim                |          | corner's supply and temperature              |                                              |
 +----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | 17 | ``load`` sampled on ``clk`` does nothing in  | serious  | ``load`` is synchronous and needs two rising | ``logic`` bench: load after reset under the  |
@@ -121,3 +121,40 @@ more. These cases went into the corner and layout step.
 |    | ss_cold                                      |          | broke headroom on the way; class-AB sections |                                              |
 |    |                                              |          | are a change of architecture                 |                                              |
 +----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 24 | The peak-detector followers of 4 um2 spread  | serious  | Three AC-coupled gain stages with long tail  | rows ``detector_trip_mean`` and              |
+|    | the trip by about 0.7 dB sigma, 2.7% of      |          | devices, PMOS valley followers at about 160  | ``detector_trip_3sigma``, 30 samples at tt   |
+|    | cut-off, against 0.5 dB for 2 mV at the      |          | mV a side, and a comparator with a large     |                                              |
+|    | comparator                                   |          | NMOS preamplifier (12 mV/dB at the           |                                              |
+|    |                                              |          | comparator)                                  |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 25 | The detector tripped 3% of cut-off early,    | serious  | Divider ratio taken from the measured gain   | ``detector_trip_mean``; found code at tt     |
+|    | because the divider assumed a passband gain  |          |                                              |                                              |
+|    | of 0.9 where the filter has 0.797            |          |                                              |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 26 | The search alone leaves the cut-off up to    | serious  | The divider places the trip 2% of cut-off    | ``detector_trip_mean`` (against that         |
+|    | one step (5.5% at code 0) below its target,  |          | above the -3 dB point, half a step of the    | centre); ``trimmed_cutoff`` at every corner  |
+|    | and the trimmed_cutoff rows add their signed |          | codes near 250 MHz                           | and the crossings                            |
+|    | terms                                        |          |                                              |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 27 | The operating point fell back to a transient | serious  | The new detector holds its nodes in normal   | failure note on the ss_cold operating        |
+|    | one at ss_cold in six benches, and a latch   |          | mode, which cured five benches; the step     | point; listed                                |
+|    | or loop could settle in a false state        |          | bench at code 0 in power-down stays, with    |                                              |
+|    |                                              |          | the same figure as a direct operating point  |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+
+4 Review of the changed design
+==============================
+
+The changed design (production trim, supply-independent bias, code law with
+fewer fixed C2 units, new detector with a centred trip, drawn first biquad
+simulated from its merged extraction) was reviewed once from the
+specification and the design alone. The review ran the chain with the logic
+at ss_cold, ff_hot and two passive crossings, bias operating points, power,
+start-up at ss_cold and power-down at ff_hot, and read the RTL and the
+extracted arrays. It found no failing case. It named three figures that pass
+with little margin, which the project follows as they stand:
+``trim_compression`` at ss_cold (-0.194 dB against 0.2 dB), the drift at ss
+with bcs passives, -40 C and 1.08 V (-2.91% against 3%), and the ripple at
+code 0 at ff with wcs passives (0.94 dB against 1 dB, a code that the trim
+does not reach there). It did not run the mismatch rows, wake, stability,
+fullscale or noise, DRC and LVS, or the logic's benches and flow.

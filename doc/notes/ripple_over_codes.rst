@@ -24,3 +24,12 @@ MHz so that the code range is centred. Q now moves by 1.6% (ssf_n) and 1.8%
 (ssf_p) from code 0 to code 15, and the ripple is 0.23, 0.22 and 0.21 dB at
 codes 0, 8 and 15 (AC of the chain, schematic, tt), 0.25 to 0.30 dB at
 ss_cold and 0.52 to 0.60 dB at ff_hot.
+
+Once ssf_n was drawn, its extracted wiring (455 fF on each output) made Q of
+ssf_n fall by 4.1% and that of ssf_p by 2.7% from code 0 to code 15 (section
+fits of the chain's AC with ssf_n extracted, tt). The C1 switches of ssf_n
+were widened again to 16 um a unit, whose junctions add to C2' as the bits
+turn on, and the C2 array of ssf_p went to eight fixed units of 12.2 um.
+Q then moves by about 1% in ssf_n and 0.2% in ssf_p over the codes (same
+fits), and the chain reads 0.35 dB of ripple at both code 0 and code 15 at
+tt (``signoff sim`` of ``chain``, ssf_n extracted).

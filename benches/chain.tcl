@@ -71,12 +71,12 @@ Xtest  test_s test logic_pin
 "
 }
 
-# code from sources, as the logic would hold it
-proc code_sources {code} {
+# code from sources, as the logic would hold it, on cap or another bus
+proc code_sources {code {name code} {pin cap}} {
     set lines ""
     for {set bit 0} {$bit < 4} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
-        append lines "Vcode$bit code_s$bit 0 $level\nXcode$bit code_s$bit cap$bit logic_pin\n"
+        append lines "V$name$bit ${name}_s$bit 0 $level\nX$name$bit ${name}_s$bit $pin$bit logic_pin\n"
     }
     return $lines
 }
@@ -157,10 +157,7 @@ Xrst   rst_s   rst_n logic_pin
 Xstart start_s start logic_pin
 Xload  load_s  load  logic_pin
 "
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set level [expr {($code_in >> $bit) & 1 ? "{vdd}" : "0"}]
-        append lines "Vcin$bit cin_s$bit 0 $level\nXcin$bit cin_s$bit code_in$bit logic_pin\n"
-    }
+    append lines [code_sources $code_in cin code_in]
     append lines ".model trim_in    adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
 .model trim_out   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 .model trim_logic d_cosim simulation=\"$cosim\" delay=100p

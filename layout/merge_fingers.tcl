@@ -46,7 +46,6 @@ proc merge::add {dictionary key value} {
 
 proc merge::netlist {text} {
     set out {}
-    set order {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string match X* [lindex $words 0]] && [lindex $words 5] in {sg13_lv_nmos sg13_lv_pmos}} {
@@ -60,7 +59,6 @@ proc merge::netlist {text} {
             set pair [lsort [list $drain $source]]
             set key [list $model $gate $bulk $length $width {*}$pair [dict remove $values w l ad as pd ps]]
             if {![info exists group($key)]} {
-                lappend order $key
                 lappend out [list device $key]
                 set group($key) [dict create count 0 area [dict create] perimeter [dict create]]
             }

@@ -16,13 +16,15 @@ KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON)
 LAYOUT    := build/layout/ssf_n.gds
 MERGED    := build/extracted/ssf_n_merged.spice
 
-.PHONY: all cosim layout layout-picture extracted logic-bench logic-reset tests check
+MODEL_OSDI := build/model/maulband.osdi
+
+.PHONY: all cosim model layout layout-picture extracted logic-bench logic-reset tests check
 
 # -----------------------------------------------------------------------------
 # Main job: the typical chain
 # -----------------------------------------------------------------------------
 
-all: cosim extracted
+all: cosim model extracted
 	$(SIGNOFF) sim signoff/maulband.toml chain --corner tt
 	@cat build/signoff/maulband.sim.chain/spec/table.md
 
@@ -42,7 +44,7 @@ tests:
 	    grep -q "Failed	0$$" build/$$(basename $$test .tcl).log || exit 1; \
 	done
 
-check: cosim extracted
+check: cosim model extracted
 	@mkdir -p build
 	@$(MAKE) -s tests
 	@echo "Pending rows (signoff/pending):"
@@ -69,6 +71,16 @@ $(COSIM_LIB): $(COSIM_RTL)
 	@test -f $(COSIM_DIR)/.so || { tail -20 $(COSIM_DIR)/vlnggen.log; \
 	    echo "vlnggen failed, see $(COSIM_DIR)/vlnggen.log" >&2; exit 1; }
 	mv $(COSIM_DIR)/.so $@
+
+# -----------------------------------------------------------------------------
+# Verilog-A model
+# -----------------------------------------------------------------------------
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/maulband.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@ > $(dir $@)openvaf.log 2>&1 || { cat $(dir $@)openvaf.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Layout of the first biquad

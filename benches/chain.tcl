@@ -6,6 +6,9 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 
 set root [file dirname $here]
+if {![info exists bench]} {
+    set bench chain
+}
 set cosim [file join $root build cosim maulband_trim_cosim.so]
 
 # -----------------------------------------------------------------------------
@@ -33,13 +36,16 @@ set trim_vdd     1.2
 # Decks
 # -----------------------------------------------------------------------------
 
-proc spiceinit {} {
+proc spiceinit {{extra {}}} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set channel [open .spiceinit w]
     puts $channel "set num_threads=1"
     puts $channel "set ng_nomodcheck"
     foreach library {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
         puts $channel "osdi [file join $models $library]"
+    }
+    foreach library $extra {
+        puts $channel "osdi $library"
     }
     close $channel
 }
@@ -106,14 +112,14 @@ proc run_deck {name text} {
     puts $channel $text
     close $channel
     if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
-        error "chain: ngspice failed on $name.sp ($message), see $name.log"
+        error "$::bench: ngspice failed on $name.sp ($message), see $name.log"
     }
     set channel [open $name.log r]
     set log [read $channel]
     close $channel
     set problem [log_problem $log]
     if {$problem ne ""} {
-        error "chain: $name.sp: $problem"
+        error "$::bench: $name.sp: $problem"
     }
 }
 

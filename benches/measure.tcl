@@ -212,6 +212,20 @@ proc measure::periodic_settle {t y period tol t0} {
     return [expr {$last_out - $t0}]
 }
 
+# Wake time of a tone at freq after an enable edge at t_edge: the time after
+# which the output stays within 0.5 dB of the tone settled in the last period.
+# Returns the time and the settled amplitude (peak).
+proc measure::wake_time {t y freq t_edge} {
+    set t1 [lindex $t end]
+    set period [expr {1.0 / $freq}]
+    set amplitude [tone $t $y $freq [expr {$t1 - $period}] $t1]
+    if {$amplitude < 10e-3} {
+        error "measure: settled tone of [expr {$amplitude * 1e3}] mV, the filter did not wake"
+    }
+    set tolerance [expr {(pow(10, 0.5 / 20) - 1) * $amplitude}]
+    return [list [periodic_settle $t $y $period $tolerance $t_edge] $amplitude]
+}
+
 # Linear interpolation of y(x) at x0, x ascending.
 proc measure::interpolate {x y x0} {
     if {$x0 <= [lindex $x 0]} {

@@ -61,14 +61,8 @@ proc post::wake {} {
     set data [measure::read_wrdata wake.txt]
     set t [measure::column $data time]
     set y [measure::difference $data v(outp) v(outn)]
-    set t1 [lindex $t end]
-    set period 40e-9
-    set amplitude [measure::tone $t $y 25e6 [expr {$t1 - $period}] $t1]
-    if {$amplitude < 10e-3} {
-        error "post: settled tone of [expr {$amplitude * 1e3}] mV, the filter did not wake"
-    }
-    set tolerance [expr {(pow(10, 0.5 / 20) - 1) * $amplitude}]
-    measure::figure wake_ns [expr {1e9 * [measure::periodic_settle $t $y $period $tolerance 100e-9]}]
+    lassign [measure::wake_time $t $y 25e6 100e-9] wake amplitude
+    measure::figure wake_ns [expr {1e9 * $wake}]
     measure::figure wake_amplitude_mv [expr {1e3 * $amplitude}]
 }
 

@@ -26,6 +26,8 @@ module maulband(vdd, vss, inp, inn, outp, outn, en, test, cap0, cap1, cap2, cap3
     parameter real qn_15     = 0.6    from (0:inf);
     parameter real fzn_0     = 900e6  from (0:inf);
     parameter real fzn_15    = 490e6  from (0:inf);
+    parameter real dzn_0     = 0.0;
+    parameter real dzn_15    = 0.0;
     parameter real kn_0      = 0.9;
     parameter real kn_15     = 0.9;
 
@@ -36,6 +38,8 @@ module maulband(vdd, vss, inp, inn, outp, outn, en, test, cap0, cap1, cap2, cap3
     parameter real qp_15     = 1.7    from (0:inf);
     parameter real fzp_0     = 520e6  from (0:inf);
     parameter real fzp_15    = 285e6  from (0:inf);
+    parameter real dzp_0     = 0.0;
+    parameter real dzp_15    = 0.0;
     parameter real kp_0      = 0.9;
     parameter real kp_15     = 0.9;
 
@@ -67,7 +71,7 @@ module maulband(vdd, vss, inp, inn, outp, outn, en, test, cap0, cap1, cap2, cap3
     // ------------------------------------------------------------------------
 
     real threshold, code, share;
-    real w0n, qn, wzn, kn, w0p, qp, wzp, kp;
+    real w0n, qn, wzn, dzn, kn, w0p, qp, wzp, dzp, kp;
     real x, high_n, y_n, high_p, y_p, y, out, on;
     real gain_dc, reference, tested;
 
@@ -86,25 +90,30 @@ module maulband(vdd, vss, inp, inn, outp, outn, en, test, cap0, cap1, cap2, cap3
         w0n = 2 * `M_PI / (cap_scale * (1 / f0n_0 + share * (1 / f0n_15 - 1 / f0n_0)));
         wzn = 2 * `M_PI / (cap_scale * (1 / fzn_0 + share * (1 / fzn_15 - 1 / fzn_0)));
         qn  = qn_0 + share * (qn_15 - qn_0);
+        dzn = dzn_0 + share * (dzn_15 - dzn_0);
         kn  = kn_0 + share * (kn_15 - kn_0);
         w0p = 2 * `M_PI / (cap_scale * (1 / f0p_0 + share * (1 / f0p_15 - 1 / f0p_0)));
         wzp = 2 * `M_PI / (cap_scale * (1 / fzp_0 + share * (1 / fzp_15 - 1 / fzp_0)));
         qp  = qp_0 + share * (qp_15 - qp_0);
+        dzp = dzp_0 + share * (dzp_15 - dzp_0);
         kp  = kp_0 + share * (kp_15 - kp_0);
 
-        // first section: k (s^2 + wz^2) / (s^2 + s w0 / Q + w0^2) as
-        // two integrators, k being the gain at DC
+        // first section: k (s^2 + s wz dz + wz^2) / (s^2 + s w0 / Q + w0^2)
+        // as two integrators, k being the gain at DC and dz the damping of
+        // the zero
         x = V(inp, inn);
         I(n_low)  <+ gscale * (ddt(V(n_low)) / w0n - V(n_band));
         I(n_band) <+ gscale * (ddt(V(n_band)) / w0n - (x - V(n_low) - V(n_band) / qn));
         high_n = x - V(n_low) - V(n_band) / qn;
-        y_n = kn * (w0n * w0n / (wzn * wzn)) * high_n + kn * V(n_low);
+        y_n = kn * (w0n * w0n / (wzn * wzn)) * (high_n + dzn * (wzn / w0n) * V(n_band))
+            + kn * V(n_low);
 
         // second section
         I(p_low)  <+ gscale * (ddt(V(p_low)) / w0p - V(p_band));
         I(p_band) <+ gscale * (ddt(V(p_band)) / w0p - (y_n - V(p_low) - V(p_band) / qp));
         high_p = y_n - V(p_low) - V(p_band) / qp;
-        y_p = kp * (w0p * w0p / (wzp * wzp)) * high_p + kp * V(p_low);
+        y_p = kp * (w0p * w0p / (wzp * wzp)) * (high_p + dzp * (wzp / w0p) * V(p_band))
+            + kp * V(p_low);
 
         // buffer with its third-order term
         y = gain_buffer * y_p;

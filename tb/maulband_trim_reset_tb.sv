@@ -6,8 +6,6 @@
 
 module maulband_trim_reset_tb;
 
-    localparam realtime CLOCK_PERIOD = 50.0;
-
     logic       clk;
     logic       clock_on = 1'b0;
     logic       rst_n;
@@ -15,31 +13,8 @@ module maulband_trim_reset_tb;
     logic       start;
     logic       load;
     logic [3:0] code_in;
-    logic       cmp;
-    logic [3:0] code;
-    logic       done;
-    logic       range_low;
-    logic       range_high;
 
-    maulband_trim dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .test       (test),
-        .start      (start),
-        .code_in    (code_in),
-        .load       (load),
-        .cmp        (cmp),
-        .code       (code),
-        .done       (done),
-        .range_low  (range_low),
-        .range_high (range_high)
-    );
-
-    always begin
-        #(CLOCK_PERIOD / 2);
-        if (clock_on)
-            clk = (clk === 1'b1) ? 1'b0 : 1'b1;
-    end
+    `include "maulband_trim_stimulus.svh"
 
     // ------------------------------------------------------------------------
     // Unknown output monitor

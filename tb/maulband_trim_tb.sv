@@ -6,7 +6,6 @@
 
 module maulband_trim_tb;
 
-    localparam realtime CLOCK_PERIOD  = 50.0;
     localparam int      TRIAL_CYCLES  = 8;
     localparam int      SEARCH_CYCLES = 5 * TRIAL_CYCLES + 6;
     localparam realtime SHORT_DELAY   = 37.3;
@@ -19,36 +18,10 @@ module maulband_trim_tb;
     logic       start      = 1'b0;
     logic       load       = 1'b0;
     logic [3:0] code_in    = 4'd0;
-    logic       cmp;
-    logic [3:0] code;
-    logic       done;
-    logic       range_low;
-    logic       range_high;
+
+    `include "maulband_trim_stimulus.svh"
 
     int failures = 0;
-
-    maulband_trim dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .test       (test),
-        .start      (start),
-        .code_in    (code_in),
-        .load       (load),
-        .cmp        (cmp),
-        .code       (code),
-        .done       (done),
-        .range_low  (range_low),
-        .range_high (range_high)
-    );
-
-    // ------------------------------------------------------------------------
-    // Clock
-    // ------------------------------------------------------------------------
-
-    always begin
-        #(CLOCK_PERIOD / 2);
-        clk = clock_on ? ~clk : 1'b0;
-    end
 
     // ------------------------------------------------------------------------
     // Filter and detector model

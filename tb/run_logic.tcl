@@ -62,7 +62,9 @@ close $channel
 # Compile
 # -----------------------------------------------------------------------------
 
-if {[catch {exec iverilog -g2012 -Wall -s $top -s run_logic_watchdog -o $image {*}$sources $watchdog 2>@1} output]} {
+# The benches include their shared set-up from the bench folder, which is
+# searched for includes but not compiled as a source of its own.
+if {[catch {exec iverilog -g2012 -Wall -I $bench_dir -s $top -s run_logic_watchdog -o $image {*}$sources $watchdog 2>@1} output]} {
     puts stderr $output
     fail "iverilog could not compile $top"
 }

@@ -140,7 +140,7 @@ The repository is laid out as follows.
 | cells/ | one hand-written SPICE subcircuit a block, `maulband.sp` is the top level |
 | layout/ | the layout script of ssf_n and the finger merger of its extraction |
 | benches/ | ngspice testbenches, the chain bench (`chain.tcl`), the measurement procs (`measure.tcl`, `post.tcl`, `detector_post.tcl`, `startup_post.tcl`) and the crossing configurations |
-| rtl/, tb/ | trim logic, its d_cosim wrapper and its two testbenches |
+| rtl/, tb/ | trim logic, its d_cosim wrapper, its two testbenches and their shared set-up |
 | flow/ | OpenROAD configuration, constraints and run script of the trim logic |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design review, crossings, failure notes and the layout picture |

@@ -124,6 +124,35 @@ flow:
 	@$(TCLSH) flow/run_flow.tcl
 
 # -----------------------------------------------------------------------------
+# Datasheet figures, outside CI
+# -----------------------------------------------------------------------------
+
+# Every figure is drawn from a fresh run at tt, so its old run folder is
+# removed first. The runs are made one after another, and the layout picture
+# comes last, because it rewrites the GDS that the runs read.
+PLOTS := build/plots
+
+.PHONY: plots plot-trim plot-wake plot-response
+.NOTPARALLEL: plots
+
+plots: plot-trim plot-wake plot-response layout-picture
+
+plot-trim: cosim extracted
+	rm -rf $(PLOTS)/chain
+	$(SIGNOFF) sim signoff/maulband.toml chain --corner tt --out $(PLOTS)/chain
+	$(TCLSH) doc/plots.tcl trim $(PLOTS)/chain
+
+plot-wake: extracted
+	rm -rf $(PLOTS)/wake
+	$(SIGNOFF) sim signoff/maulband.toml wake --corner tt --out $(PLOTS)/wake
+	$(TCLSH) doc/plots.tcl wake $(PLOTS)/wake
+
+plot-response: cosim model extracted
+	rm -rf $(PLOTS)/model
+	$(SIGNOFF) sim signoff/maulband.toml model --corner tt --out $(PLOTS)/model
+	$(TCLSH) doc/plots.tcl response $(PLOTS)/model
+
+# -----------------------------------------------------------------------------
 # Crossing corners, outside CI
 # -----------------------------------------------------------------------------
 

@@ -62,6 +62,10 @@ The code scales each capacitor array as fixed units plus 1, 2, 4 and 8 switched 
 | Drift at the held code | -1.56% (ss_cold), -1.20% (ff_hot), -2.91% worst crossing | `chain` at the corners; crossing runs |
 | Found code and cut-off | tt: 6, 247.1 MHz; ss_cold: 2, 249.5 MHz; ff_hot: 10, 250.8 MHz | `chain`, three corners |
 
+The search at tt is drawn below from a fresh run of the chain bench (`make plots`). The code leaves its reset value 6 after the start edge at 400 ns, tries 8, 4, 6 and 5, and ends on code 6 with `done` asserted at 2.13 us. `cmp` is high at codes 8 and 6, where the output lies below the reference.
+
+![Trim search at tt](doc/trim_search.png)
+
 No search ended on a range flag at any corner or crossing, and every one kept at least one spare code at each end. At 27 C and 1.2 V the cut-off at one code spreads from 0.85 (ss with wcs passives) to 1.19 (ff with bcs passives) of typical.
 
 ## 5 Results
@@ -101,6 +105,10 @@ The table gives every row of the specification and the project's own rows, from 
 
 The chain bench also prints the ripple at both ends of the code range. It is 0.35 dB at code 0 and 0.35 dB at code 15 at tt, 0.20 and 0.45 dB at ss_cold, and 0.61 and 0.21 dB at ff_hot (`signoff sim` of `chain` at each corner, same design).
 
+The wake transient at tt is drawn below from a fresh run of the wake bench (code 8, 25 MHz tone). The enable edge is at 100 ns, and the output stays within 0.5 dB of the settled tone from 36.9 ns after it.
+
+![Wake at tt](doc/wake.png)
+
 ## 6 Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow (ff at 85 C and 1.08 V, ss with bcs passives at -40 C and 1.08 V, ff with wcs passives at 85 C and 1.32 V, tt with each passive corner) by `make crossings`. Every locked row is met at every crossing. The worst figures are a drift of -2.91% (ss with bcs passives), HD3 of -49.8 dBc (ff at 85 C and 1.08 V) and a ripple of 0.76 dB at the trimmed code (ff with wcs passives). The wake stretch row is missed at ss_cold and ss with bcs passives. The record is in `doc/crossings.rst`.
@@ -125,11 +133,11 @@ The tests that CI runs (unit tests of the measurement code, the d_cosim build, t
 
     make check
 
-`.ci/run` installs what it uses and calls `make check`. Outside CI, `make crossings` runs the crossing corners, `make layout` writes `build/layout/ssf_n.gds`, and `make layout-picture` draws the layout picture.
+`.ci/run` installs what it uses and calls `make check`. Outside CI, `make crossings` runs the crossing corners, `make layout` writes `build/layout/ssf_n.gds`, and `make layout-picture` draws the layout picture. `make plots` runs the chain, wake and model benches afresh at tt into `build/plots/` and draws the datasheet figures in `doc/` with gnuplot, then the layout picture. Each figure names its bench, its corner and the netlists simulated.
 
 ## 10 Tools
 
-The project needs these tools on the path: `signoff` (the sign-off command of this workplace), ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, Tcl 8.6, KLayout's Python module in `$PYTHON_EXE`, and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and is not a sign-off.
+The project needs these tools on the path: `signoff` (the sign-off command of this workplace), ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, Tcl 8.6, KLayout's Python module in `$PYTHON_EXE`, gnuplot (Debian's gnuplot-nox) for `make plots`, and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and is not a sign-off.
 
 ## 11 Files
 
@@ -143,5 +151,5 @@ The repository is laid out as follows.
 | rtl/, tb/ | trim logic, its d_cosim wrapper, its two testbenches and their shared set-up |
 | flow/ | OpenROAD configuration, constraints and run script of the trim logic |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review, crossings, failure notes and the layout picture |
+| doc/ | design review, crossings, failure notes, the layout picture and the datasheet figures with their generator (`plots.tcl`, one gnuplot script a figure) |
 | tests/ | unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -46,7 +46,7 @@ test find-missing {a run without the data file fails} -body {
 
 test find-twice {a folder holding two runs fails} -body {
     plots::find_file $cases trim.txt
-} -returnCodes error -match glob -result {*2 files named trim.txt*}
+} -returnCodes error -match glob -result {*files named trim.txt under*}
 
 test find-no-folder {a run folder that does not exist fails} -body {
     plots::find_file [file join $cases plots_none] trim.txt

@@ -138,3 +138,23 @@ crossings: cosim
 	    --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 	$(SIGNOFF) sim benches/crossings/ssf_n.toml span \
 	    --corner $(CROSSINGS) --out build/signoff/crossings_ssf_n
+
+# -----------------------------------------------------------------------------
+# Model sweep, outside CI
+# -----------------------------------------------------------------------------
+
+# The model bench fits a parameter file at each corner, then the sweep runs
+# the model over every code and the trim logic against it, and writes
+# doc/sweep.rst and doc/sweep.png. signoff names the run folders itself, so
+# each corner's fit is found under build/sweep/model, and a corner with no
+# file or with two stops the sweep.
+SWEEP_CORNERS := tt ss_cold ff_hot
+SWEEP_FITS    := build/sweep/model
+
+.PHONY: sweep
+
+sweep: cosim model extracted
+	$(SIGNOFF) sim signoff/maulband.toml model --corner $$(echo $(SWEEP_CORNERS) | tr ' ' ,) \
+	    --out $(SWEEP_FITS)
+	$(TCLSH) benches/sweep.tcl $(foreach corner,$(SWEEP_CORNERS), \
+	    $(corner)=$$(find $(SWEEP_FITS) -path '*/$(corner)/*model_params.txt'))

@@ -125,7 +125,7 @@ The tests that CI runs (unit tests of the measurement code, the d_cosim build, t
 
     make check
 
-`.ci/run` installs what it uses and calls `make check`. Outside CI, `make crossings` runs the crossing corners, `make layout` writes `build/layout/ssf_n.gds`, and `make layout-picture` draws the layout picture.
+`.ci/run` installs what it uses and calls `make check`. Outside CI, `make crossings` runs the crossing corners, `make sweep` fits the Verilog-A model at the three corners and records its ripple, rejection and trim search over every code in `doc/sweep.rst`, `make layout` writes `build/layout/ssf_n.gds`, and `make layout-picture` draws the layout picture.
 
 ## 10 Tools
 
@@ -143,5 +143,5 @@ The repository is laid out as follows.
 | rtl/, tb/ | trim logic, its d_cosim wrapper and its two testbenches |
 | flow/ | OpenROAD configuration, constraints and run script of the trim logic |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review, crossings, failure notes and the layout picture |
+| doc/ | design review, crossings, model sweep, failure notes and the layout picture |
 | tests/ | unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

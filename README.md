@@ -133,7 +133,7 @@ The tests that CI runs (unit tests of the measurement code, the d_cosim build, t
 
     make check
 
-`.ci/run` installs what it uses and calls `make check`. Outside CI, `make crossings` runs the crossing corners, `make layout` writes `build/layout/ssf_n.gds`, and `make layout-picture` draws the layout picture. `make plots` runs the chain, wake and model benches afresh at tt into `build/plots/` and draws the datasheet figures in `doc/` with gnuplot, then the layout picture. Each figure names its bench, its corner and the netlists simulated.
+`.ci/run` installs what it uses and calls `make check`. Outside CI, `make crossings` runs the crossing corners, `make sweep` fits the Verilog-A model at the three corners and records its ripple, rejection and trim search over every code in `doc/sweep.rst`, `make layout` writes `build/layout/ssf_n.gds`, and `make layout-picture` draws the layout picture. `make plots` runs the chain, wake and model benches afresh at tt into `build/plots/` and draws the datasheet figures in `doc/` with gnuplot, then the layout picture. Each figure names its bench, its corner and the netlists simulated.
 
 ## 10 Tools
 
@@ -151,5 +151,5 @@ The repository is laid out as follows.
 | rtl/, tb/ | trim logic, its d_cosim wrapper, its two testbenches and their shared set-up |
 | flow/ | OpenROAD configuration, constraints and run script of the trim logic |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review, crossings, failure notes, the layout picture and the datasheet figures with their generator (`plots.tcl`, one gnuplot script a figure) |
+| doc/ | design review, crossings, model sweep, failure notes, the layout picture and the datasheet figures with their generator (`plots.tcl`, one gnuplot script a figure) |
 | tests/ | unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -62,17 +62,6 @@ proc parse_arguments {arguments} {
     return $files
 }
 
-# card::read takes nan and inf as numbers, so every value is checked again.
-proc load_parameters {file} {
-    set params [card::read $file]
-    dict for {name value} $params {
-        if {$value != $value || abs($value) == Inf} {
-            error "sweep: $file gives $name as $value"
-        }
-    }
-    return $params
-}
-
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -469,7 +458,7 @@ proc main {arguments} {
     set results [dict create]
     dict for {corner conditions} $corners {
         lassign $conditions temp vdd
-        set params [load_parameters [dict get $files $corner]]
+        set params [card::read [dict get $files $corner]]
         set start [clock milliseconds]
         for {set code 0} {$code < 16} {incr code} {
             set folder [file join $sweep_dir ac $corner code$code]
@@ -482,7 +471,7 @@ proc main {arguments} {
     }
 
     # search for every code at tt
-    set params [load_parameters [dict get $files tt]]
+    set params [card::read [dict get $files tt]]
     set cutoffs {}
     for {set code 0} {$code < 16} {incr code} {
         lappend cutoffs [dict get $results tt $code cutoff]

@@ -10,15 +10,26 @@ namespace eval card {
     }
 }
 
-# one "name value" line per fitted parameter, every name present once
+# a finite decimal number; nan, inf and hexadecimal are refused
+proc card::number {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase 0x* $value]
+        && $value == $value && abs($value) != Inf}]
+}
+
+# one "name value" line per fitted parameter, every name present once; the
+# values are checked before the file is opened
 proc card::write {file params} {
     variable names
-    set channel [open $file w]
     foreach name $names {
         if {![dict exists $params $name]} {
-            close $channel
             error "card: no value for $name"
         }
+        if {![number [dict get $params $name]]} {
+            error "card: $name is not a finite number: [dict get $params $name]"
+        }
+    }
+    set channel [open $file w]
+    foreach name $names {
         puts $channel [format "%-12s %.8g" $name [dict get $params $name]]
     }
     close $channel
@@ -30,25 +41,25 @@ proc card::read {file} {
         error "card: no parameter file $file"
     }
     set channel [open $file r]
+    set text [::read $channel]
+    close $channel
     set params [dict create]
     set number 0
-    while {[gets $channel line] >= 0} {
+    foreach line [split $text "\n"] {
         incr number
-        if {[string trim $line] eq ""} {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
             continue
         }
-        if {[llength $line] != 2 || [lindex $line 0] ni $names
-            || ![string is double -strict [lindex $line 1]]} {
-            close $channel
-            error "card: $file line $number is not a known name and a number: $line"
+        lassign $words name value
+        if {[llength $words] != 2 || $name ni $names || ![number $value]} {
+            error "card: $file line $number is not a known name and a finite number: $line"
         }
-        if {[dict exists $params [lindex $line 0]]} {
-            close $channel
-            error "card: $file gives [lindex $line 0] twice"
+        if {[dict exists $params $name]} {
+            error "card: $file gives $name twice"
         }
-        dict set params [lindex $line 0] [lindex $line 1]
+        dict set params $name $value
     }
-    close $channel
     foreach name $names {
         if {![dict exists $params $name]} {
             error "card: $file has no value for $name"
@@ -57,18 +68,19 @@ proc card::read {file} {
     return $params
 }
 
-# .model card of the OSDI module maulband; extra adds or overrides
-# parameters that are not fitted (cap_scale, trip_db)
+# .model card of the OSDI module maulband; extra overrides fitted values or
+# adds parameters that are not fitted (cap_scale, trip_db)
 proc card::model {name params {extra {}}} {
     variable names
     set text ".model $name maulband"
-    foreach key [concat $names [dict keys $extra]] {
-        if {[dict exists $extra $key]} {
-            set value [dict get $extra $key]
-        } else {
-            set value [dict get $params $key]
-        }
+    foreach key $names {
+        set value [expr {[dict exists $extra $key] ? [dict get $extra $key] : [dict get $params $key]}]
         append text "\n+ $key=[format %.8g $value]"
+    }
+    dict for {key value} $extra {
+        if {$key ni $names} {
+            append text "\n+ $key=[format %.8g $value]"
+        }
     }
     return $text
 }

@@ -98,9 +98,9 @@ module maulband(vdd, vss, inp, inn, outp, outn, en, test, cap0, cap1, cap2, cap3
         dzp = dzp_0 + share * (dzp_15 - dzp_0);
         kp  = kp_0 + share * (kp_15 - kp_0);
 
-        // first section: k (s^2 + s wz dz + wz^2) / (s^2 + s w0 / Q + w0^2)
-        // as two integrators, k being the gain at DC and dz the damping of
-        // the zero
+        // first section: k (w0/wz)^2 (s^2 + s wz dz + wz^2) / (s^2 + s w0/Q
+        // + w0^2) as two integrators, k being the gain at DC and dz the
+        // damping of the zero
         x = V(inp, inn);
         I(n_low)  <+ gscale * (ddt(V(n_low)) / w0n - V(n_band));
         I(n_band) <+ gscale * (ddt(V(n_band)) / w0n - (x - V(n_low) - V(n_band) / qn));

@@ -10,6 +10,10 @@ source [file join $root benches measure.tcl]
 source [file join $root benches fit.tcl]
 source [file join $root model card.tcl]
 
+# scratch files under build/, never in the working folder
+file mkdir [file join $root build test_fit]
+configure -tmpdir [file join $root build test_fit]
+
 # -----------------------------------------------------------------------------
 # Sections
 # -----------------------------------------------------------------------------
@@ -226,6 +230,22 @@ test card-garbled {a line that is not a name and a number fails} -body {
     set file [makeFile "f0n_0 3.3e8 Hz\n" params_garbled.txt]
     card::read $file
 } -returnCodes error -match glob -result {*line 1*}
+
+test card-nan {a nan value fails with its line} -body {
+    set file [makeFile "f0n_0 nan\n" params_nan.txt]
+    card::read $file
+} -returnCodes error -match glob -result {*line 1 *nan*}
+
+test card-brace {an open brace fails with its line} -body {
+    set file [makeFile "f0n_0 \{3.3e8\n" params_brace.txt]
+    card::read $file
+} -returnCodes error -match glob -result {*line 1 *}
+
+test card-write-short {a missing value writes no file} -body {
+    set file [file join [temporaryDirectory] params_unwritten.txt]
+    catch {card::write $file {f0n_0 3.3e8}}
+    file exists $file
+} -result 0
 
 test card-twice {a name given twice fails} -body {
     set file [makeFile "f0n_0 3.3e8\nf0n_0 3.4e8\n" params_twice.txt]

@@ -185,34 +185,34 @@ test arguments-bare {a file without its corner fails} -body {
 } -returnCodes error -match glob -result {*not CORNER=FILE*}
 
 test parameters-good {the typical file loads} -body {
-    dict get [load_parameters [file join $cases model_params_typical.txt]] fzp_15
+    dict get [card::read [file join $cases model_params_typical.txt]] fzp_15
 } -result {285e6}
 
 test parameters-missing {a missing file fails} -body {
-    load_parameters [file join $cases model_params_none.txt]
+    card::read [file join $cases model_params_none.txt]
 } -returnCodes error -match glob -result {*no parameter file*}
 
 test parameters-garbled {a value with a unit fails} -body {
-    load_parameters [file join $cases model_params_garbled.txt]
-} -returnCodes error -match glob -result {*line 13*}
+    card::read [file join $cases model_params_garbled.txt]
+} -returnCodes error -match glob -result {*line 15 *520 MHz*}
 
 test parameters-nan {a nan value fails} -body {
-    load_parameters [file join $cases model_params_nan.txt]
-} -returnCodes error -match glob -result {*qp_15 as nan*}
+    card::read [file join $cases model_params_nan.txt]
+} -returnCodes error -match glob -result {*line 14 *qp_15*nan*}
 
 test parameters-short {a missing name fails} -body {
-    load_parameters [file join $cases model_params_short.txt]
+    card::read [file join $cases model_params_short.txt]
 } -returnCodes error -match glob -result {*no value for idd_down*}
 
-test parameters-brace {an open brace fails} -body {
-    load_parameters [file join $cases model_params_brace.txt]
-} -returnCodes error -match glob -result {*}
+test parameters-brace {an open brace fails with its line} -body {
+    card::read [file join $cases model_params_brace.txt]
+} -returnCodes error -match glob -result {*line *}
 
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
 
-set typical [load_parameters [file join $cases model_params_typical.txt]]
+set typical [card::read [file join $cases model_params_typical.txt]]
 
 test ac-code {code 9 sets cap0 and cap3, driven differentially at 0.8 V} -body {
     set deck [model_ac_deck tt 9 $typical 27 1.2]

@@ -4,6 +4,7 @@
 
 NGSPICE   ?= ngspice
 TCLSH     ?= tclsh
+YOSYS     ?= yosys
 SIGNOFF   ?= signoff
 PYTHON    ?= $(or $(PYTHON_EXE),python3)
 CONFIGS   := $(wildcard signoff/*.toml)
@@ -18,13 +19,18 @@ MERGED    := build/extracted/ssf_n_merged.spice
 
 MODEL_OSDI := build/model/maulband.osdi
 
-.PHONY: all cosim model layout layout-picture extracted logic-bench logic-reset tests check
+LOGIC_DIR   := build/logic
+LOGIC_GATES := $(LOGIC_DIR)/maulband_trim.v
+LOGIC_SPICE := $(LOGIC_DIR)/maulband_trim.spice
+STD_SPICE   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: all cosim model logic-spice layout layout-picture extracted logic-bench logic-reset tests check
 
 # -----------------------------------------------------------------------------
 # Main job: the typical chain
 # -----------------------------------------------------------------------------
 
-all: cosim model extracted
+all: cosim model logic-spice extracted
 	$(SIGNOFF) sim signoff/maulband.toml chain --corner tt
 	@cat build/signoff/maulband.sim.chain/spec/table.md
 
@@ -34,8 +40,8 @@ all: cosim model extracted
 
 # Own tests of the measurement code, then every sign-off configuration. The
 # pending list is printed first so that every open row is seen in the log.
-# The layout of ssf_n and its merged extraction are built first, because the
-# configurations simulate them.
+# The layout of ssf_n, its merged extraction and the logic's gate netlist are
+# built first, because the configurations simulate them.
 tests:
 	@mkdir -p build
 	@for test in tests/test_*.tcl; do \
@@ -44,7 +50,7 @@ tests:
 	    grep -q "Failed	0$$" build/$$(basename $$test .tcl).log || exit 1; \
 	done
 
-check: cosim model extracted
+check: cosim model logic-spice extracted
 	@mkdir -p build
 	@$(MAKE) -s tests
 	@echo "Pending rows (signoff/pending):"
@@ -81,6 +87,23 @@ model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/maulband.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@ > $(dir $@)openvaf.log 2>&1 || { cat $(dir $@)openvaf.log; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Gate netlist of the trim logic
+# -----------------------------------------------------------------------------
+
+# The power-down bench simulates the logic as the kit's cells. The SPICE
+# takes each cell's port order from the kit's own .subckt lines.
+logic-spice: $(LOGIC_SPICE)
+
+$(LOGIC_GATES): rtl/maulband_trim.sv flow/synth_gates.tcl
+	rm -f $@
+	mkdir -p $(LOGIC_DIR)
+	$(YOSYS) -q -l $(LOGIC_DIR)/synth.log -c flow/synth_gates.tcl -- $< $@ > /dev/null \
+	    || { tail -20 $(LOGIC_DIR)/synth.log; exit 1; }
+
+$(LOGIC_SPICE): $(LOGIC_GATES) flow/gates_spice.tcl
+	$(TCLSH) flow/gates_spice.tcl $(LOGIC_GATES) $(STD_SPICE) $@
 
 # -----------------------------------------------------------------------------
 # Layout of the first biquad

@@ -32,12 +32,41 @@ proc post::power {} {
     measure::figure pwr_mw [expr {-1e3 * $current * $::env(SIGNOFF_VDD)}]
 }
 
+# Last microsecond, the logic's share through its own 0 V source. The code
+# outputs must stay within 10% of a rail for the whole window.
 proc post::pd {} {
     set data [measure::read_wrdata pd.txt]
     set t [measure::column $data time]
     set t1 [lindex $t end]
-    set current [measure::mean $t [measure::column $data i(vdd)] [expr {$t1 - 1e-6}] $t1]
-    measure::figure idd_ua [expr {-1e6 * $current}]
+    set t0 [expr {$t1 - 1e-6}]
+    set total [expr {-[measure::mean $t [measure::column $data i(vdd)] $t0 $t1]}]
+    set logic [measure::mean $t [measure::column $data i(vlogic)] $t0 $t1]
+
+    set vdd $::env(SIGNOFF_VDD)
+    set code 0
+    foreach bit {0 1 2 3} {
+        set window {}
+        foreach ti $t vi [measure::column $data v(cap$bit)] {
+            if {$ti >= $t0} {
+                lappend window $vi
+            }
+        }
+        set low [tcl::mathfunc::min {*}$window]
+        set high [tcl::mathfunc::max {*}$window]
+        if {$high < 0.1 * $vdd && $low > -0.1 * $vdd} {
+            continue
+        }
+        if {$low > 0.9 * $vdd && $high < 1.1 * $vdd} {
+            incr code [expr {1 << $bit}]
+            continue
+        }
+        error "post: cap$bit spans $low to $high V, not a clean level"
+    }
+
+    measure::figure idd_ua [expr {1e6 * $total}]
+    measure::figure idd_logic_ua [expr {1e6 * $logic}]
+    measure::figure idd_analog_ua [expr {1e6 * ($total - $logic)}]
+    measure::figure held_code $code
 }
 
 # 20 mV step at 300 ns, settling to 1% of the output step

@@ -75,22 +75,58 @@ test power-known {3.5 mA at 1.2 V is 4.2 mW} -body {
     list [figure $text idd_ma] [figure $text pwr_mw]
 } -result {3.5 4.2}
 
-test pd-known {the last microsecond is averaged} -body {
-    set folder [makeDirectory pd_known]
+# Supply and logic currents stepping down at 4 us, code outputs at the
+# given levels of a 1.2 V supply
+proc pd_rows {levels} {
     set rows {}
     for {set i 0} {$i <= 500} {incr i} {
         set t [expr {$i * 10e-9}]
-        lappend rows [list $t [expr {$t < 4e-6 ? -5e-6 : -1.5e-6}]]
+        set late [expr {$t >= 4e-6}]
+        lappend rows [list $t [expr {$late ? -3e-6 : -5e-6}] [expr {$late ? 1.2e-6 : 2e-6}] {*}$levels]
     }
-    write_data $folder pd.txt {time i(vdd)} $rows
-    format %.3f [figure [run_post $folder pd] idd_ua]
-} -result {1.500}
+    return $rows
+}
+set pd_header {time i(vdd) i(vlogic) v(cap0) v(cap1) v(cap2) v(cap3)}
+
+test pd-known {the last microsecond is averaged, the analog share is the rest} -body {
+    set folder [makeDirectory pd_known]
+    write_data $folder pd.txt $pd_header [pd_rows {1e-6 1.19 1.2 2e-6}]
+    set text [run_post $folder pd]
+    list [format %.3f [figure $text idd_ua]] [format %.3f [figure $text idd_logic_ua]] \
+        [format %.3f [figure $text idd_analog_ua]] [figure $text held_code]
+} -result {3.000 1.200 1.800 6}
+
+test pd-bit-order {cap0 is the least significant bit} -body {
+    set folder [makeDirectory pd_order]
+    write_data $folder pd.txt $pd_header [pd_rows {1.2 0 0 1.2}]
+    figure [run_post $folder pd] held_code
+} -result 9
+
+test pd-unclean {a code output between the rails fails} -body {
+    set folder [makeDirectory pd_unclean]
+    write_data $folder pd.txt $pd_header [pd_rows {0 1.2 0.6 0}]
+    run_post $folder pd
+} -returnCodes error -match glob -result {*cap2 spans 0.6 to 0.6 V, not a clean level*}
+
+test pd-no-logic {data without the logic's current fails} -body {
+    set folder [makeDirectory pd_no_logic]
+    set rows {}
+    foreach row [pd_rows {0 1.2 1.2 0}] {
+        lappend rows [lreplace $row 2 2]
+    }
+    write_data $folder pd.txt [lreplace $pd_header 2 2] $rows
+    run_post $folder pd
+} -returnCodes error -match glob -result {*no vector 'i(vlogic)'*}
 
 test pd-garbled {a garbled row fails} -body {
     set folder [makeDirectory pd_garbled]
-    write_data $folder pd.txt {time i(vdd)} {{0 -1e-6} {1e-6 x} {2e-6 -1e-6}}
+    write_data $folder pd.txt $pd_header {{0 -1e-6 1e-7 0 1.2 1.2 0} {1e-6 x 1e-7 0 1.2 1.2 0} {2e-6 -1e-6 1e-7 0 1.2 1.2 0}}
     run_post $folder pd
 } -returnCodes error -match glob -result {*holds 'x'*}
+
+test pd-missing {no data file fails} -body {
+    run_post [makeDirectory pd_missing] pd
+} -returnCodes error -match glob -result {*no data file*}
 
 # -----------------------------------------------------------------------------
 # step and wake

@@ -81,7 +81,7 @@ The table gives every row of the specification and the project's own rows, from 
 | trim_span, ssf_n alone (extracted) | >= 1.70 | 1.810 | 1.812 | 1.811 | met |
 | wake, enable to 0.5 dB at 25 MHz | <= 150 ns | 36.9 ns | 66.3 ns | 20.6 ns | met |
 | wake_stretch | <= 50 ns | 36.9 ns | 66.3 ns | 20.6 ns | stretch, missed at ss_cold |
-| pd_current | <= 2 uA | | | 1.64 uA | met by the analog part; logic leakage not joined |
+| pd_current, analog and logic | <= 2 uA | | | 3.02 uA | missed, 1.38 uA of it the logic |
 | active_power | <= 6 mW | 4.61 mW | | | met |
 | stability, 20 mV step at code 0 | <= 50 ns | 7.6 ns | 9.2 ns | 5.4 ns | met |
 | startup, latest of edge, pulses and ramp | <= 100 ns | 40.0 ns | 48.6 ns | 37.1 ns | met |
@@ -98,6 +98,7 @@ The table gives every row of the specification and the project's own rows, from 
 | detector_common_mode (project) | +-0.1 dB | 0.000 dB | 0.000 dB | 0.000 dB | met |
 | trim_compression (project) | +-0.2 dB | -0.16 dB | -0.19 dB | -0.13 dB | met |
 | fullscale_compression, 200 MHz (project) | <= 1 dB | 4.65 dB | 10.9 dB | 1.88 dB | missed |
+| pd_held_code, code held in power-down (project) | 6 | | | 6 | met |
 
 The chain bench also prints the ripple at both ends of the code range. It is 0.35 dB at code 0 and 0.35 dB at code 15 at tt, 0.20 and 0.45 dB at ss_cold, and 0.61 and 0.21 dB at ff_hot (`signoff sim` of `chain` at each corner, same design).
 
@@ -113,7 +114,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 ## 8 Rows still missed
 
-The pending list `signoff/pending` holds every open row and every part not built yet, each with its reason, and CI prints it. In short: the full-scale 200 MHz compression (three recorded attempts, none within 6 mW), the Verilog-A model with its row and its planted fault, the logic's leakage in the power-down bench, the wake stretch row at ss_cold, and the step bench at ss_cold, whose operating point is still found through ngspice's transient fallback.
+The pending list `signoff/pending` holds every open row and every part not built yet, each with its reason, and CI prints it. In short: the full-scale 200 MHz compression (three recorded attempts, none within 6 mW), the Verilog-A model with its row and its planted fault, the power-down current at ff_hot (3.02 uA once the logic's 1.38 uA is joined, see `doc/notes/pd_logic_leakage.rst`), the wake stretch row at ss_cold, and the step bench at ss_cold, whose operating point is still found through ngspice's transient fallback.
 
 ## 9 Use
 
@@ -121,11 +122,11 @@ The main job builds the layout and its extraction, runs the typical chain (produ
 
     make
 
-The tests that CI runs (unit tests of the measurement code, the d_cosim build, the layout and its extraction, and `signoff run` on every configuration in `signoff/`):
+The tests that CI runs (unit tests of the measurement code, the d_cosim build, the gate netlist of the logic, the layout and its extraction, and `signoff run` on every configuration in `signoff/`):
 
     make check
 
-`.ci/run` installs what it uses and calls `make check`. Outside CI, `make crossings` runs the crossing corners, `make layout` writes `build/layout/ssf_n.gds`, and `make layout-picture` draws the layout picture.
+`.ci/run` installs what it uses and calls `make check`. Outside CI, `make crossings` runs the crossing corners, `make layout` writes `build/layout/ssf_n.gds`, `make logic-spice` writes the logic's gate netlist as SPICE for the power-down bench (`build/logic/maulband_trim.spice`), and `make layout-picture` draws the layout picture.
 
 ## 10 Tools
 
@@ -141,7 +142,7 @@ The repository is laid out as follows.
 | layout/ | the layout script of ssf_n and the finger merger of its extraction |
 | benches/ | ngspice testbenches, the chain bench (`chain.tcl`), the measurement procs (`measure.tcl`, `post.tcl`, `detector_post.tcl`, `startup_post.tcl`) and the crossing configurations |
 | rtl/, tb/ | trim logic, its d_cosim wrapper and its two testbenches |
-| flow/ | OpenROAD configuration, constraints and run script of the trim logic |
+| flow/ | OpenROAD configuration, constraints and run script of the trim logic, its Yosys gate netlist (`synth_gates.tcl`) and the converter of that netlist to SPICE (`gates_spice.tcl`) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design review, crossings, failure notes and the layout picture |
 | tests/ | unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

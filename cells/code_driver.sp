@@ -2,31 +2,43 @@
 * code_driver.sp    buffers from the trim code to the array switches
 * =============================================================================
 
-.subckt code_driver cap0 cap1 cap2 cap3 s0 s1 s2 s3 vdd vss
+.subckt code_driver cap0 cap1 cap2 cap3 s0 s1 s2 s3 en vdd vss
+
+* The first stage is a NAND with en, so every switch opens in power-down.
+* An on switch gate draws tunnelling current, which grew with the held code.
+* The second-stage PMOS is long because it sees the whole supply off.
 
 * bit 0
-XN0A  b0 cap0 vss vss sg13_lv_nmos w=0.5u l=0.13u        ; first stage, light load on the logic
-XP0A  b0 cap0 vdd vdd sg13_lv_pmos w=1u l=0.13u        ; twice the NMOS for equal edges
-XN0B  s0 b0 vss vss sg13_lv_nmos w=2u l=0.13u            ; drives 12 switch gates, about 100 fF
-XP0B  s0 b0 vdd vdd sg13_lv_pmos w=4u l=0.13u          ; twice the NMOS for equal edges
+XN0A  b0 cap0 n0  vss sg13_lv_nmos w=1u l=0.13u          ; NAND stack, light load on the logic
+XN0E  n0 en   vss vss sg13_lv_nmos w=1u l=0.13u          ; NAND stack
+XP0A  b0 cap0 vdd vdd sg13_lv_pmos w=1u l=0.13u          ; NAND pull-up
+XP0E  b0 en   vdd vdd sg13_lv_pmos w=1u l=0.13u          ; NAND pull-up
+XN0B  s0 b0   vss vss sg13_lv_nmos w=2u l=0.13u          ; drives 12 switch gates, about 100 fF
+XP0B  s0 b0   vdd vdd sg13_lv_pmos w=6u l=0.3u           ; 2 nA off at ff_hot against 14 nA at l=0.13u
 
 * bit 1
-XN1A  b1 cap1 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; as bit 0
-XP1A  b1 cap1 vdd vdd sg13_lv_pmos w=1u l=0.13u        ; twice the NMOS for equal edges
-XN1B  s1 b1 vss vss sg13_lv_nmos w=2u l=0.13u          ; as bit 0
-XP1B  s1 b1 vdd vdd sg13_lv_pmos w=4u l=0.13u          ; twice the NMOS for equal edges
+XN1A  b1 cap1 n1  vss sg13_lv_nmos w=1u l=0.13u          ; as bit 0
+XN1E  n1 en   vss vss sg13_lv_nmos w=1u l=0.13u
+XP1A  b1 cap1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XP1E  b1 en   vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN1B  s1 b1   vss vss sg13_lv_nmos w=2u l=0.13u
+XP1B  s1 b1   vdd vdd sg13_lv_pmos w=6u l=0.3u
 
 * bit 2
-XN2A  b2 cap2 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; as bit 0
-XP2A  b2 cap2 vdd vdd sg13_lv_pmos w=1u l=0.13u        ; twice the NMOS for equal edges
-XN2B  s2 b2 vss vss sg13_lv_nmos w=2u l=0.13u          ; as bit 0
-XP2B  s2 b2 vdd vdd sg13_lv_pmos w=4u l=0.13u          ; twice the NMOS for equal edges
+XN2A  b2 cap2 n2  vss sg13_lv_nmos w=1u l=0.13u          ; as bit 0
+XN2E  n2 en   vss vss sg13_lv_nmos w=1u l=0.13u
+XP2A  b2 cap2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XP2E  b2 en   vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN2B  s2 b2   vss vss sg13_lv_nmos w=2u l=0.13u
+XP2B  s2 b2   vdd vdd sg13_lv_pmos w=6u l=0.3u
 
 * bit 3
-XN3A  b3 cap3 vss vss sg13_lv_nmos w=0.5u l=0.13u      ; as bit 0
-XP3A  b3 cap3 vdd vdd sg13_lv_pmos w=1u l=0.13u        ; twice the NMOS for equal edges
-XN3B  s3 b3 vss vss sg13_lv_nmos w=2u l=0.13u          ; as bit 0
-XP3B  s3 b3 vdd vdd sg13_lv_pmos w=4u l=0.13u          ; twice the NMOS for equal edges
+XN3A  b3 cap3 n3  vss sg13_lv_nmos w=1u l=0.13u          ; as bit 0
+XN3E  n3 en   vss vss sg13_lv_nmos w=1u l=0.13u
+XP3A  b3 cap3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XP3E  b3 en   vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN3B  s3 b3   vss vss sg13_lv_nmos w=2u l=0.13u
+XP3B  s3 b3   vdd vdd sg13_lv_pmos w=6u l=0.3u
 
 * switch gate lines, wire estimate
 Cw0   s0 vss 20f

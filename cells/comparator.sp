@@ -10,7 +10,7 @@ XMIP testb test vdd vdd sg13_lv_pmos w=1u l=0.13u       ; logic inverter
 XMIN testb test vss vss sg13_lv_nmos w=0.5u l=0.13u     ; logic inverter
 XMGP nb test vbn vss sg13_lv_nmos w=1u l=0.13u          ; passes a gate line only
 XMGN nb testb vss vss sg13_lv_nmos w=0.5u l=0.13u       ; holds the sinks off
-XMH  hdr testb vdd vdd sg13_lv_pmos w=4u l=0.13u        ; header of the preamplifier loads
+XMH  hdr testb vdd vdd sg13_lv_pmos w=4u l=0.3u         ; header of the preamplifier loads, long for leakage
 
 * --------------------------------------------------------------------
 * Preamplifier
@@ -42,7 +42,7 @@ XMPU o1 test vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; keeps the third stage 
 XM7  o2 o1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; twice XM6 for zero systematic offset
 XM8  o2 nb vss vss sg13_lv_nmos w=4u l=0.5u ng=4        ; 4 units, 10 uA
 XMPD o2 testb vss vss sg13_lv_nmos w=0.5u l=0.13u       ; cmp low when off
-XMPK o2 vdd vss vss sg13_lv_nmos w=0.5u l=40u           ; 2 uA, cmp low while test is high and the bias still off
+XMPK o2 test vss vss sg13_lv_nmos w=0.5u l=40u          ; 2 uA, cmp low while test is high and the bias still off, gate on test so that its 20 um2 draw no tunnelling current in power-down
 Cwo2 o2 vss 5f                                          ; wire estimate
 
 * --------------------------------------------------------------------
@@ -50,7 +50,7 @@ Cwo2 o2 vss 5f                                          ; wire estimate
 * --------------------------------------------------------------------
 XMB1P o3 o2 vdd vdd sg13_lv_pmos w=2u l=0.13u           ; inverter
 XMB1N o3 o2 vss vss sg13_lv_nmos w=1u l=0.13u           ; inverter
-XMB2P cmp o3 vdd vdd sg13_lv_pmos w=4u l=0.13u          ; drives the logic input
+XMB2P cmp o3 vdd vdd sg13_lv_pmos w=4u l=0.3u           ; drives the logic input, long for leakage
 XMB2N cmp o3 vss vss sg13_lv_nmos w=2u l=0.13u          ; drives the logic input
 
 .ends comparator

@@ -6,7 +6,7 @@
 
 * bias and code
 Xbias   vdd vss en enb vbn vbp                         bias
-Xcode   cap0 cap1 cap2 cap3 s0 s1 s2 s3 vdd vss        code_driver
+Xcode   cap0 cap1 cap2 cap3 s0 s1 s2 s3 en vdd vss     code_driver
 
 * signal path
 Xatten  inp inn test vdd vss                           atten

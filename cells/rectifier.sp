@@ -13,7 +13,7 @@ XMGB nb    testb vss vss sg13_lv_nmos w=0.5u l=0.13u    ; holds the sinks off
 XMGN pb    test  vbp vss sg13_lv_nmos w=1u l=0.13u      ; transmission gate for vbp
 XMGP pb    testb vbp vdd sg13_lv_pmos w=1u l=0.13u      ; transmission gate for vbp
 XMGU pb    test  vdd vdd sg13_lv_pmos w=1u l=0.13u      ; holds the pull-up off
-XMH  hdr   testb vdd vdd sg13_lv_pmos w=60u l=0.3u ng=6  ; 20 mV drop at 270 uA, 25 nA off at ff_hot
+XMH  hdr   testb vdd vdd sg13_lv_pmos w=30u l=0.3u ng=3  ; 40 mV drop at 270 uA, 12 nA off at ff_hot
 
 * --------------------------------------------------------------------
 * Gate bias and input coupling

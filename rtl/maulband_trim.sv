@@ -62,34 +62,46 @@ module maulband_trim #(
     assign start_edge      = start_sync[1] & ~start_sync[2];
 
     // ------------------------------------------------------------------------
-    // Search bounds
+    // Search step
     // ------------------------------------------------------------------------
 
+    // The search starts at code 8 and halves its interval on every trial,
+    // so each trial code sits at one place in the tree and the code alone
+    // holds the state. From a trial with lowest set bit b the next trial is
+    // the code less b/2 below the reference, or plus b/2 above it. An odd
+    // code is the last trial and gives the code or the code plus one (16
+    // for no code), except code 1, which below the reference tries code 0.
+    // Code 0 gives 0 below the reference and 1 above it.
+
     logic                   busy;
-    logic [4:0]             low;
-    logic [4:0]             high;
-    logic [4:0]             middle;
     logic [TIMER_WIDTH-1:0] timer;
     logic [3:0]             saved_code;
 
-    logic [4:0] next_low;
-    logic [4:0] next_high;
-    logic [3:0] next_middle;
+    logic [3:0] lowest_bit;
+    logic [3:0] half_step;
+    logic       last_trial;
+    logic [4:0] result;
+    logic [3:0] next_trial;
 
-    // Low stays below 16 while low < high, so the 5-bit sums cannot wrap
-    // and a middle of 16 is never formed.
-    assign middle = (low + high) >> 1;
+    assign lowest_bit = code & (~code + 4'd1);
+    assign half_step  = lowest_bit >> 1;
+    assign last_trial = (code == 4'd0) | (lowest_bit == 4'd1 && code != 4'd1) | (code == 4'd1 && !below_reference);
 
     always_comb begin
-        next_low  = low;
-        next_high = high;
         if (below_reference)
-            next_high = middle;
+            result = {1'b0, code};
         else
-            next_low  = middle + 5'd1;
+            result = {1'b0, code} + 5'd1;
     end
 
-    assign next_middle = 4'((next_low + next_high) >> 1);
+    always_comb begin
+        if (code == 4'd1)
+            next_trial = 4'd0;
+        else if (below_reference)
+            next_trial = code - half_step;
+        else
+            next_trial = code + half_step;
+    end
 
     // ------------------------------------------------------------------------
     // Code register and sequencer
@@ -113,8 +125,6 @@ module maulband_trim #(
             code       <= RESET_CODE;
             saved_code <= RESET_CODE;
             busy       <= 1'b0;
-            low        <= '0;
-            high       <= '0;
             timer      <= '0;
             done       <= 1'b0;
             range_low  <= 1'b0;
@@ -123,20 +133,18 @@ module maulband_trim #(
             code <= saved_code;
             busy <= 1'b0;
         end else if (decide) begin
-            low   <= next_low;
-            high  <= next_high;
             timer <= '0;
-            if (next_low < next_high) begin
-                code <= next_middle;
+            if (!last_trial) begin
+                code <= next_trial;
             end else begin
                 busy <= 1'b0;
                 done <= 1'b1;
-                if (next_high == NO_CODE) begin
+                if (result == NO_CODE) begin
                     code       <= 4'd15;
                     range_high <= 1'b1;
                 end else begin
-                    code      <= next_high[3:0];
-                    range_low <= (next_high == 5'd0);
+                    code      <= result[3:0];
+                    range_low <= (result == 5'd0);
                 end
             end
         end else if (busy) begin
@@ -144,8 +152,6 @@ module maulband_trim #(
         end else if (start_edge && test_on) begin
             saved_code <= code;
             busy       <= 1'b1;
-            low        <= 5'd0;
-            high       <= NO_CODE;
             timer      <= '0;
             code       <= 4'd8;
             done       <= 1'b0;

@@ -6,18 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set post [file join $here .. benches detector_post.tcl]
-
-proc run_post {folder bench} {
-    set ::env(SIGNOFF_DIR) $folder
-    return [exec tclsh $::post $bench 2>@1]
-}
-
-proc value {text name} {
-    if {![regexp -line "^$name = (\\S+)$" $text -> value]} {
-        error "no $name in: $text"
-    }
-    return $value
-}
+source [file join $here post_runner.tcl]
 
 proc figure {text name} {
     return [format %.2f [value $text $name]]

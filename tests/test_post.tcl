@@ -6,6 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set post [file join $here .. benches post.tcl]
+source [file join $here post_runner.tcl]
 
 proc write_data {folder name header rows} {
     set channel [open [file join $folder $name] w]
@@ -14,19 +15,6 @@ proc write_data {folder name header rows} {
         puts $channel " [join $row { }]"
     }
     close $channel
-}
-
-proc run_post {folder bench {vdd 1.2}} {
-    set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_VDD) $vdd
-    return [exec tclsh $::post $bench 2>@1]
-}
-
-proc figure {text name} {
-    if {![regexp -line "^$name = (\\S+)$" $text -> value]} {
-        error "no $name in: $text"
-    }
-    return $value
 }
 
 # -----------------------------------------------------------------------------
@@ -46,14 +34,14 @@ test dc-known {offset and common-mode shift of known levels} -body {
     set folder [makeDirectory dc_known]
     write_data $folder dc.txt $dc_header [dc_rows 0.302 0.299 0.83 0.81]
     set text [run_post $folder dc]
-    list [figure $text offset_mv] [figure $text cm_shift_mv]
+    list [value $text offset_mv] [value $text cm_shift_mv]
 } -result {3 20}
 
 test dc-sign {swapped outputs give the opposite offset, a low output a negative shift} -body {
     set folder [makeDirectory dc_sign]
     write_data $folder dc.txt $dc_header [dc_rows 0.299 0.302 0.75 0.73]
     set text [run_post $folder dc]
-    list [figure $text offset_mv] [figure $text cm_shift_mv]
+    list [value $text offset_mv] [value $text cm_shift_mv]
 } -result {-3 -60}
 
 test dc-missing {no data file fails} -body {
@@ -72,7 +60,7 @@ test power-known {3.5 mA at 1.2 V is 4.2 mW} -body {
     }
     write_data $folder power.txt {time i(vdd)} $rows
     set text [run_post $folder power]
-    list [figure $text idd_ma] [figure $text pwr_mw]
+    list [value $text idd_ma] [value $text pwr_mw]
 } -result {3.5 4.2}
 
 # Supply and logic currents stepping down at 4 us, code outputs at the
@@ -92,14 +80,14 @@ test pd-known {the last microsecond is averaged, the analog share is the rest} -
     set folder [makeDirectory pd_known]
     write_data $folder pd.txt $pd_header [pd_rows {1e-6 1.19 1.2 2e-6}]
     set text [run_post $folder pd]
-    list [format %.3f [figure $text idd_ua]] [format %.3f [figure $text idd_logic_ua]] \
-        [format %.3f [figure $text idd_analog_ua]] [figure $text held_code]
+    list [format %.3f [value $text idd_ua]] [format %.3f [value $text idd_logic_ua]] \
+        [format %.3f [value $text idd_analog_ua]] [value $text held_code]
 } -result {3.000 1.200 1.800 6}
 
 test pd-bit-order {cap0 is the least significant bit} -body {
     set folder [makeDirectory pd_order]
     write_data $folder pd.txt $pd_header [pd_rows {1.2 0 0 1.2}]
-    figure [run_post $folder pd] held_code
+    value [run_post $folder pd] held_code
 } -result 9
 
 test pd-unclean {a code output between the rails fails} -body {
@@ -145,17 +133,17 @@ proc step_rows {tau polarity} {
 test step-known {tau 5 ns settles to 1% in 23 ns, either polarity} -body {
     set folder [makeDirectory step_up]
     write_data $folder step.txt {time v(outp) v(outn)} [step_rows 5e-9 1]
-    set up [figure [run_post $folder step] settle_ns]
+    set up [value [run_post $folder step] settle_ns]
     set folder [makeDirectory step_down]
     write_data $folder step.txt {time v(outp) v(outn)} [step_rows 5e-9 -1]
-    set down [figure [run_post $folder step] settle_ns]
+    set down [value [run_post $folder step] settle_ns]
     list [expr {round($up)}] [expr {round($down)}]
 } -result {23 23}
 
 test step-slower {tau 10 ns doubles the time} -body {
     set folder [makeDirectory step_slow]
     write_data $folder step.txt {time v(outp) v(outn)} [step_rows 10e-9 1]
-    expr {round([figure [run_post $folder step] settle_ns])}
+    expr {round([value [run_post $folder step] settle_ns])}
 } -result 46
 
 proc wake_rows {tau} {
@@ -175,13 +163,13 @@ test wake-known {tau 15 ns wakes to 0.5 dB at 35.6 ns} -body {
     set folder [makeDirectory wake_known]
     write_data $folder wake.txt {time v(outp) v(outn)} [wake_rows 15e-9]
     set text [run_post $folder wake]
-    list [format %.1f [figure $text wake_ns]] [format %.1f [figure $text wake_amplitude_mv]]
+    list [format %.1f [value $text wake_ns]] [format %.1f [value $text wake_amplitude_mv]]
 } -result {35.6 100.0}
 
 test wake-slower {tau 30 ns wakes at 74.8 ns} -body {
     set folder [makeDirectory wake_slow]
     write_data $folder wake.txt {time v(outp) v(outn)} [wake_rows 30e-9]
-    format %.1f [figure [run_post $folder wake] wake_ns]
+    format %.1f [value [run_post $folder wake] wake_ns]
 } -result {74.8}
 
 test wake-dead {no tone at the end fails} -body {
@@ -206,7 +194,7 @@ proc fullscale_case {folder small large} {
         lappend rows [list $t [expr {0.3 + $out / 2}] [expr {0.3 - $out / 2}] [expr {0.8 + $source / 2}] [expr {0.8 - $source / 2}]]
     }
     write_data $folder fullscale.txt {time v(outp) v(outn) v(sp) v(sn)} $rows
-    return [format %.2f [figure [run_post $folder fullscale] compression_db]]
+    return [format %.2f [value [run_post $folder fullscale] compression_db]]
 }
 
 test fullscale-known {a large-signal gain half the small one is 6.02 dB} -body {

@@ -6,6 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set post [file join $here .. benches startup_post.tcl]
+source [file join $here post_runner.tcl]
 
 # Mirror currents rising as 1 - exp(-t/tau) after each event: the enable
 # edge at 100 ns, the last enable-low pulse ending at 685 ns (the current
@@ -43,16 +44,8 @@ proc write_case {folder final tau_n tau_p} {
     close $channel
 }
 
-proc run_post {folder} {
-    set ::env(SIGNOFF_DIR) $folder
-    return [exec tclsh $::post 2>@1]
-}
-
 proc figure {text name} {
-    if {![regexp -line "^$name = (\\S+)$" $text -> value]} {
-        error "no $name in: $text"
-    }
-    return [expr {round($value)}]
+    return [expr {round([value $text $name])}]
 }
 
 # 2% of a first-order step: tau ln(50) = 3.91 tau; from half: tau ln(25)

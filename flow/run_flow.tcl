@@ -44,11 +44,37 @@ proc route_violations {route_log} {
     return [expr {$drc_count + $antenna_count}]
 }
 
+# Unannotated drivers that the session also reports as outputs with no net,
+# such as the dummy loads that clock tree synthesis hangs on a clock net.
+# They drive no wire, so they can have no parasitics. Any other unannotated
+# driver is returned as well, so that the count above keeps it.
+proc floating_drivers {log} {
+    set lines [split [read_text $log] "\n"]
+    set floating {}
+    foreach line $lines {
+        if {[regexp {^floating output (\S+)$} $line -> pin]} { lappend floating $pin }
+    }
+    set listed {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp {^Found \d+ unannotated drivers} $line]} { set inside 1; set listed {}; continue }
+        if {$inside && [regexp {^ (\S+)$} $line -> pin]} { lappend listed $pin; continue }
+        set inside 0
+    }
+    set excused {}
+    foreach pin $listed {
+        if {$pin in $floating} { lappend excused $pin }
+    }
+    return $excused
+}
+
 # Slacks and applied derate of one corner, from its session log and the SDC
 # the session wrote back
 proc corner_timing {corner log copy} {
     set unannotated [last_match $log {^Found (\d+) unannotated drivers}]
-    if {$unannotated != 0} { fail "$unannotated drivers without parasitics at $corner" }
+    if {$unannotated != [llength [floating_drivers $log]]} {
+        fail "$unannotated drivers without parasitics at $corner"
+    }
 
     foreach check {setup hold} {
         set slack [last_match $log "^worst $check (\\S+)\$"]
@@ -198,6 +224,12 @@ foreach corner {slow fast} {
         puts $channel [list set_timing_derate -late $type $late]
     }
     puts $channel {report_parasitic_annotation -report_unannotated}
+    # an unconnected pin's net reads NULL, not an empty list
+    puts $channel {foreach pin [get_pins -hierarchical *] {
+        if {[get_property $pin direction] eq "output" && [$pin net] eq "NULL"} {
+            puts "floating output [get_full_name $pin]"
+        }
+    }}
     puts $channel {check_setup -verbose}
     puts $channel {puts "worst setup [worst_slack -max]"}
     puts $channel {puts "worst hold [worst_slack -min]"}

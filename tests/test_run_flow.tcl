@@ -100,6 +100,16 @@ test sta-unannotated {drivers without parasitics fail} -body {
         flow_sta_fast.txt flow_derate_uniform.sdc
 } -returnCodes error -match glob -result {*run_flow: 3 drivers without parasitics at slow*}
 
+test sta-dummy-loads {clock-tree dummy loads with no output net need no parasitics} -body {
+    dict get [flow_figures flow_route_clean.txt flow_sta_dummy_loads.txt flow_derate_uniform.sdc \
+        flow_sta_fast.txt flow_derate_uniform.sdc] setup_slack_slow_ns
+} -result 28.779
+
+test sta-wired-unannotated {an unannotated driver with a net fails beside a dummy load} -body {
+    flow_figures flow_route_clean.txt flow_sta_wired_unannotated.txt flow_derate_uniform.sdc \
+        flow_sta_fast.txt flow_derate_uniform.sdc
+} -returnCodes error -match glob -result {*run_flow: 2 drivers without parasitics at slow*}
+
 test sta-unconstrained {a setup slack of 1e+30 at fast fails} -body {
     flow_figures flow_route_clean.txt flow_sta_slow.txt flow_derate_uniform.sdc \
         flow_sta_unconstrained.txt flow_derate_uniform.sdc

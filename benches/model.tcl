@@ -10,8 +10,11 @@ source [file join [file dirname $here] model card.tcl]
 
 set osdi [file join $root build model maulband.osdi]
 
-# codes of the block runs; 0 and 15 set the law, 8 tests it
-set codes {0 8 15}
+# Codes 0 and 15 set the law. The sections are fitted at code 8 as well, to
+# print the law against a fit, and the model meets the transistors at three
+# codes outside the fit.
+set fit_codes  {0 8 15}
+set test_codes {0 3 8 11 15}
 
 # Each section is fitted up to 800 MHz. Wider bands pull the fitted Q down
 # towards the followers' own poles and read the cut-off up to 1% high.
@@ -130,7 +133,7 @@ proc write_response {file f transistors model} {
 # -----------------------------------------------------------------------------
 
 proc main {} {
-    global env osdi codes fit_low fit_high
+    global env osdi fit_codes test_codes fit_low fit_high
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
             error "model: $name is not set, run through signoff"
@@ -142,15 +145,17 @@ proc main {} {
     cd $env(SIGNOFF_DIR)
     spiceinit [list $osdi]
 
-    # sections at codes 0, 8 and 15
-    foreach code $codes {
+    # the chain at every code, sections fitted at codes 0, 8 and 15
+    foreach code $test_codes {
         run_deck sections$code [section_deck $code]
         set data [measure::read_wrdata sections$code.txt]
         set f [measure::column $data frequency]
         set frequency($code) $f
-        foreach section {n p} {
-            set fitted($section,$code) [fit::section $f {*}[complex_column $data h$section] \
-                $fit_low $fit_high]
+        if {$code in $fit_codes} {
+            foreach section {n p} {
+                set fitted($section,$code) [fit::section $f {*}[complex_column $data h$section] \
+                    $fit_low $fit_high]
+            }
         }
         lassign [complex_column $data hb] re im
         set buffer($code) [expr {hypot([lindex $re 0], [lindex $im 0])}]
@@ -158,15 +163,17 @@ proc main {} {
         set source_gain($code) [measure::value_at $f [measure::gain_db {*}[complex_column $data hs]] 25e6]
     }
 
-    # HD3 at code 8, at 0.3 and 0.15 Vppd output
-    foreach level {0.3 0.15} {
-        set amplitude [expr {$level / 2 / pow(10, $source_gain(8) / 20)}]
-        run_deck hd3 [hd3_deck 8 $amplitude]
-        set data [measure::read_wrdata hd3.txt]
-        set t [measure::column $data time]
-        set out [measure::difference $data v(outp) v(outn)]
-        set fundamental($level) [measure::tone $t $out 25e6 300e-9 460e-9]
-        set third($level) [measure::tone $t $out 75e6 300e-9 460e-9]
+    # HD3 at codes 0 and 15, at 0.3 and 0.15 Vppd output
+    foreach code {0 15} {
+        foreach level {0.3 0.15} {
+            set amplitude [expr {$level / 2 / pow(10, $source_gain($code) / 20)}]
+            run_deck hd3 [hd3_deck $code $amplitude]
+            set data [measure::read_wrdata hd3.txt]
+            set t [measure::column $data time]
+            set out [measure::difference $data v(outp) v(outn)]
+            set fundamental($code,$level) [measure::tone $t $out 25e6 300e-9 460e-9]
+            set third($code,$level) [measure::tone $t $out 75e6 300e-9 460e-9]
+        }
     }
 
     # wake, supply current in both states, output common mode
@@ -198,7 +205,8 @@ proc main {} {
         }
     }
     dict set params gain_buffer [expr {($buffer(0) + $buffer(15)) / 2}]
-    dict set params k3 [fit::cubic $fundamental(0.3) $third(0.3)]
+    dict set params k3_0 [fit::cubic $fundamental(0,0.3) $third(0,0.3)]
+    dict set params k3_15 [fit::cubic $fundamental(15,0.3) $third(15,0.3)]
     dict set params vcm_out $vcm_out
     dict set params tau_wake [fit::wake_tau $wake]
     dict set params idd_active $idd_active
@@ -207,7 +215,7 @@ proc main {} {
 
     # the model at the same codes
     set pairs [dict create]
-    foreach code $codes {
+    foreach code $test_codes {
         run_deck model$code [model_deck $code $params]
         set data [measure::read_wrdata model$code.txt]
         set f [measure::column $data frequency]
@@ -222,13 +230,16 @@ proc main {} {
     # figures
     measure::figure cutoff_error_pct $worst
     measure::figure worst_code $worst_code
-    foreach code $codes {
+    foreach code $test_codes {
         measure::figure cutoff_code${code}_mhz [expr {[dict get $theirs($code) cutoff] / 1e6}]
         measure::figure model_cutoff_code${code}_mhz [expr {[dict get $ours($code) cutoff] / 1e6}]
         measure::figure ripple_code${code}_db [dict get $theirs($code) ripple]
         measure::figure model_ripple_code${code}_db [dict get $ours($code) ripple]
         measure::figure rejection_code${code}_db [dict get $theirs($code) rejection]
         measure::figure model_rejection_code${code}_db [dict get $ours($code) rejection]
+        if {$code ni $fit_codes} {
+            continue
+        }
         foreach section {n p} {
             measure::figure f0${section}_code${code}_mhz [expr {[dict get $fitted($section,$code) f0] / 1e6}]
             measure::figure q${section}_code${code} [dict get $fitted($section,$code) q]
@@ -244,9 +255,11 @@ proc main {} {
             [dict get $params fz${section}_0] [dict get $params fz${section}_15] 8] / 1e6}]
     }
     measure::figure gain_buffer [dict get $params gain_buffer]
-    measure::figure k3_per_v2 [dict get $params k3]
-    measure::figure hd3_dbc [expr {20 * log10($third(0.3) / $fundamental(0.3))}]
-    measure::figure hd3_half_dbc [expr {20 * log10($third(0.15) / $fundamental(0.15))}]
+    foreach code {0 15} {
+        measure::figure k3_code${code}_per_v2 [dict get $params k3_$code]
+        measure::figure hd3_code${code}_dbc [expr {20 * log10($third($code,0.3) / $fundamental($code,0.3))}]
+        measure::figure hd3_half_code${code}_dbc [expr {20 * log10($third($code,0.15) / $fundamental($code,0.15))}]
+    }
     measure::figure wake_ns [expr {1e9 * $wake}]
     measure::figure tau_wake_ns [expr {1e9 * [dict get $params tau_wake]}]
     measure::figure idd_active_ma [expr {1e3 * $idd_active}]

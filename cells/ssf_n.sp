@@ -116,7 +116,7 @@ XM3N  xn vbp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=80    ; 80 units of 2.5 uA fo
 * shunt M2 behind the power-down header
 XM2P  outp xp vdd2 vdd sg13_lv_pmos w=200u l=0.13u ng=20  ; gm2 6 mS at 600 uA, low density keeps X high
 XM2N  outn xn vdd2 vdd sg13_lv_pmos w=200u l=0.13u ng=20  ; matched to XM2P
-XMH   vdd2 enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4    ; header, 30 mV drop at 1.2 mA, common to both sides
+XMH   vdd2 enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8    ; header, 15 mV drop at 1.2 mA and 24 mV at ss_cold, common to both sides
 
 * output sinks M4
 XM4P  outp vbn vss vss sg13_lv_nmos w=320u l=0.5u ng=320  ; 320 units of 2.5 uA for I1 + I2

@@ -158,3 +158,41 @@ with bcs passives, -40 C and 1.08 V (-2.91% against 3%), and the ripple at
 code 0 at ff with wcs passives (0.94 dB against 1 dB, a code that the trim
 does not reach there). It did not run the mismatch rows, wake, stability,
 fullscale or noise, DRC and LVS, or the logic's benches and flow.
+
+5 Review of the power-down and model changes
+============================================
+
+The changes for the power-down current with the logic joined (code driver
+gated by en, comparator keeper on test, narrower or longer headers, a search
+whose state is the trial code alone) and the Verilog-A model with its bench
+were reviewed once from the specification and the changed design alone. The
+review ran the pd, model and HD3 decks in ngspice at the locked corners,
+every comparator threshold from 0 to 16 through the RTL in Icarus, and an
+abort by a fall of test. It did not run the trim, detector, mismatch or
+crossing benches, or wake at code 15.
+
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| #  | Failing case                                 | Severity | Fix or reason for none                       | Covered by                                   |
++====+==============================================+==========+==============================================+==============================================+
+| 28 | The ssf_n header cut to 40 um dropped 47 mV  | serious  | Header of 80 um (24 mV at ss_cold): HD3 at   | ``hd3`` at every corner; the model bench     |
+|    | at ss_cold and left M1 0.196 V of Vds. HD3   |          | ss_cold reads -54.1 dBc at code 0 and -67.9  | prints HD3 at codes 0 and 15; pd_current     |
+|    | at ss_cold fell from -58.8 to -46.9 dBc at   |          | dBc at code 8 (model bench), and the pd      | at ff_hot                                    |
+|    | the trimmed code, and to -41 dBc at 1.06 V   |          | bench reads 1.79 uA at ff_hot                |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 29 | The model was compared with the transistors  | minor    | The model bench also compares codes 3 and    | ``model_cutoff`` at every corner             |
+|    | only at its fit codes 0 and 15 and at code   |          | 11, outside the fit                          |                                              |
+|    | 8, so two of three points measured fit       |          |                                              |                                              |
+|    | quality alone                                |          |                                              |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 30 | The HD3 coefficient was fitted at code 8     | minor    | k3 is fitted at codes 0 and 15 and follows   | the model bench prints HD3 and k3 at codes 0 |
+|    | only, about 4 dB optimistic at code 0 at     |          | the code between                             | and 15                                       |
+|    | ss_cold                                      |          |                                              |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 31 | The pd bench holds the reset code 6, while a | minor    | None needed: every switch opens in           | pd bench at the reset code; the difference   |
+|    | part holds its trimmed code; code 15 read    |          | power-down, so only the logic's state        | is stated in the datasheet                   |
+|    | 45 nA more                                   |          | changes with the code                        |                                              |
++----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+
+It found no failing case in the power-down paths of the buffer, rectifier
+and comparator, in the code driver at code 8, or in the search, whose
+results matched the smallest code below the reference at every threshold.

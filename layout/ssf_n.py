@@ -25,7 +25,7 @@ SWITCH_LENGTH = 0.13
 # Devices: finger width and length (um), fingers a side, rows
 M1_WIDTH, M1_LENGTH, M1_FINGERS           = 5.0,  0.3,  6
 M2_WIDTH, M2_LENGTH, M2_FINGERS           = 10.0, 0.13, 20
-MH_FINGERS                                = 4       # header, in the shunt row with its width and length
+MH_FINGERS                                = 8       # header, in the shunt row with its width and length
 M3_WIDTH, M3_LENGTH, M3_FINGERS, M3_ROWS  = 4.0,  0.5,  80,  4
 M4_WIDTH, M4_LENGTH, M4_FINGERS, M4_ROWS  = 1.0,  0.5,  320, 8
 

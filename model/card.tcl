@@ -6,7 +6,7 @@ namespace eval card {
     variable names {
         f0n_0 f0n_15 qn_0 qn_15 fzn_0 fzn_15 dzn_0 dzn_15 kn_0 kn_15
         f0p_0 f0p_15 qp_0 qp_15 fzp_0 fzp_15 dzp_0 dzp_15 kp_0 kp_15
-        gain_buffer k3 vcm_out tau_wake idd_active idd_down
+        gain_buffer k3_0 k3_15 vcm_out tau_wake idd_active idd_down
     }
 }
 

@@ -45,7 +45,8 @@ module maulband(vdd, vss, inp, inn, outp, outn, en, test, cap0, cap1, cap2, cap3
 
     // buffer and output
     parameter real gain_buffer = 0.8;
-    parameter real k3          = 0.0;                  // out - k3 out^3, 1/V^2
+    parameter real k3_0        = 0.0;                  // out - k3 out^3, 1/V^2, at codes 0 and 15
+    parameter real k3_15       = 0.0;
     parameter real vcm_out     = 0.6;
     parameter real rout        = 10    from (0:inf);
 
@@ -71,7 +72,7 @@ module maulband(vdd, vss, inp, inn, outp, outn, en, test, cap0, cap1, cap2, cap3
     // ------------------------------------------------------------------------
 
     real threshold, code, share;
-    real w0n, qn, wzn, dzn, kn, w0p, qp, wzp, dzp, kp;
+    real w0n, qn, wzn, dzn, kn, w0p, qp, wzp, dzp, kp, k3;
     real x, high_n, y_n, high_p, y_p, y, out, on;
     real gain_dc, reference, tested;
 
@@ -97,6 +98,7 @@ module maulband(vdd, vss, inp, inn, outp, outn, en, test, cap0, cap1, cap2, cap3
         qp  = qp_0 + share * (qp_15 - qp_0);
         dzp = dzp_0 + share * (dzp_15 - dzp_0);
         kp  = kp_0 + share * (kp_15 - kp_0);
+        k3  = k3_0 + share * (k3_15 - k3_0);
 
         // first section: k (w0/wz)^2 (s^2 + s wz dz + wz^2) / (s^2 + s w0/Q
         // + w0^2) as two integrators, k being the gain at DC and dz the

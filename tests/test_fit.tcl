@@ -277,7 +277,7 @@ test model-equations {the Verilog-A model reads like fit::biquad within 0.02 dB}
         dzn_0 0.2 dzn_15 0.18 kn_0 0.85 kn_15 0.85
         f0p_0 340e6 f0p_15 177e6 qp_0 1.7 qp_15 1.69 fzp_0 1.05e9 fzp_15 680e6
         dzp_0 0.4 dzp_15 0.38 kp_0 0.95 kp_15 0.95
-        gain_buffer 0.77 k3 0.06 vcm_out 0.34 tau_wake 13e-9 idd_active 3.8e-3 idd_down 1e-6
+        gain_buffer 0.77 k3_0 0.06 k3_15 0.05 vcm_out 0.34 tau_wake 13e-9 idd_active 3.8e-3 idd_down 1e-6
     } {
         dict set params $name $value
     }

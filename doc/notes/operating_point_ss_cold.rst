@@ -21,3 +21,9 @@ the state that the circuit reaches. The step figure at ss_cold is 9.18 ns
 with the bench as it is and 9.23 ns with en high from the start, where the
 operating point converges directly (the same deck run by hand), so the
 fallback does not move the figure. The case stays listed.
+
+Later. Since every array switch opens in power-down (the code driver is
+gated by en), the step bench at ss_cold reaches its operating point through
+gmin stepping with no transient fallback, and the step figure is 9.18 ns
+(``signoff run`` of the maulband configuration after the power-down
+changes). The case is no longer listed.

@@ -1,8 +1,8 @@
 # maulband
 
-maulband is a differential fourth-order elliptic low-pass filter for the transmit baseband of a duty-cycled wideband radio on IHP SG13G2. It holds a 250 MHz cut-off after a production trim, with transmission zeros near 0.8 and 1 GHz that clear the DAC images, and it powers down between bursts. Two super-source-follower (SSF) biquads are cascaded: `ssf_n` has NMOS followers and shifts the level down by one Vgs, `ssf_p` has PMOS followers and shifts it back. A source-follower buffer drives the mixer, a constant-gm bias on one rppd resistor sets every current, and in test mode a detector and the trim logic search a 4-bit capacitor code for the cut-off.
+maulband is a differential fourth-order elliptic low-pass filter for the transmit baseband of a duty-cycled wideband radio on IHP SG13G2. It holds a 250 MHz cut-off after a production trim, with transmission zeros near 0.8 and 1 GHz that clear the DAC images, and it powers down between bursts. Two super-source-follower (SSF) biquads are cascaded: `ssf_n` has NMOS followers and shifts the level down by one Vgs, `ssf_p` has PMOS followers and shifts it back. A source-follower buffer drives the mixer, a constant-gm bias on one rppd resistor sets every current, and in test mode a detector and the trim logic search a 4-bit capacitor code for the cut-off. A Verilog-A model, fitted to the transistors at each corner, carries the chip-level simulations.
 
-This README is the datasheet of the IP. The first biquad `ssf_n` is drawn and every figure with it comes from its extracted layout; every other block is simulated from its schematic with estimated wire loads. Each figure names its run.
+This README is the datasheet of the IP. The first biquad `ssf_n` is drawn, and every bench simulates its extracted layout with the fingers merged. Every other block is simulated from its schematic with estimated wire loads. Each figure below names its source (model, schematic with ssf_n extracted, or extracted alone) and its run.
 
 ## 1 Block diagram
 
@@ -26,13 +26,13 @@ The IP has these pins. The analog subcircuit `maulband` (`cells/maulband.sp`) ho
 | vdd, vss | supply | 1.08 to 1.32 V, analog and logic |
 | inp, inn | in | DAC output, 0.8 V common mode, 200 ohm source on each leg |
 | outp, outn | out | to the mixer, about 0.34 V common mode |
-| en | in | 1 active, 0 powers down every analog bias |
+| en | in | 1 active, 0 powers down every analog bias and opens every array switch |
 | test | in | 1 switches in the attenuator and divider and powers the detector |
 | clk | in | trim clock, 20 MHz |
 | rst_n | in | logic reset, active low, loads code 6 |
 | start | in | a rising edge starts a search, high for at least two rising edges of clk |
 | code_in[3:0], load | in | stored trim code, captured on a rising edge of clk while load is high; load must be held for at least two rising edges, so clk must run while loading |
-| code[3:0] | out | code register, drives the arrays at all times |
+| code[3:0] | out | code register, kept through power-down; it sets the arrays while en is high |
 | done, range_low, range_high | out | search finished; result at code 0; no code reached the reference |
 
 ## 3 Operating conditions
@@ -47,99 +47,153 @@ The part is trimmed once, on the tester at 27 C and 1.2 V, and then holds its ro
 | Load | 250 fF on each output, 2 kohm across |
 | Trim clock | 20 MHz |
 
-## 4 Trim
+## 4 Results
 
-In test mode the tester drives 0.3 Vppd at 250 MHz. A switched rppd shunt attenuates it at the pins, a divider taps the reference, and two AC-coupled rectifiers (three gain stages and a valley follower each) feed a comparator whose output `cmp` is high when the filter output lies below the reference. The logic binary-searches the smallest code whose output falls below the reference, at most five trials of 400 ns. The divider places the trip 2% of cut-off above the -3 dB point, half a code step near 250 MHz, so that the search errs by at most half a step either way. The tester should wait 1 us after `test` rises before the start edge, because the detector's tail gates settle onto the bias line. The stored code is loaded later through `code_in` and `load`.
+Every figure in this table comes from one sign-off run on 2026-12-22 at 22:33 UTC (`signoff run signoff/maulband.toml`, the design as it stands here), except trim_span, which comes from `signoff run signoff/ssf_n.toml` on the same design. The maulband run ended in SIGNOFF OPEN, with its one failure on the pending list, and the ssf_n run in SIGNOFF PASS. "Schematic" means every block from its schematic with ssf_n extracted, "extracted" ssf_n alone from its layout, "model" the Verilog-A model against the schematic, "RTL" and "gates" the logic's own benches and flow. The worst corner is the one nearest its limit. Rows marked "project" are the project's own.
 
-The code scales each capacitor array as fixed units plus 1, 2, 4 and 8 switched units. At tt (run below) the cut-off runs from 331.4 MHz at code 0 to 181.4 MHz at code 15, a step of 5.5% at code 0 and 3.0% at code 15. The trim budget below is built from measured terms, each named with its run; the terms add with their signs, because the trimmed_cutoff rows are single runs.
+| Row | Limit | tt | Worst (corner) | Source | Status |
+|---|---|---|---|---|---|
+| function_typical, image rejection after trim | >= 20 dB | 57.6 dB | | schematic | met |
+| function, image rejection after trim | >= 20 dB | 57.6 dB | 56.4 dB (ss_cold) | schematic | met |
+| ripple to 0.8 of the trimmed cut-off | <= 1 dB | 0.19 dB | 0.29 dB (ff_hot) | schematic | met |
+| rejection, 750 MHz to 2 GHz | >= 20 dB | 50.5 dB | 49.6 dB (ss_cold) | schematic | met |
+| hd3, 0.3 Vppd out, 25 MHz | <= -40 dBc | -73.3 dBc | -55.9 dBc (ss_cold) | schematic | met |
+| offset, sigma of 30 mismatch samples | <= 4 mV | 2.86 mV | | schematic | met |
+| cm_shift, ssf_p output less input CM | +-100 mV | 18.7 mV | 50.5 mV (ss_cold) | schematic | met |
+| trimmed_cutoff, trim at 27 C and 1.2 V | 225 to 275 MHz | 247.3 MHz | 247.3 MHz (tt) | schematic | met |
+| trim_span, ssf_n alone | >= 1.70 | 1.809 | 1.809 (tt) | extracted | met |
+| wake, enable to 0.5 dB at 25 MHz | <= 150 ns | 37.1 ns | 64.2 ns (ss_cold) | schematic | met |
+| wake_stretch | <= 50 ns | 37.1 ns | 64.2 ns (ss_cold) | schematic | stretch, missed at ss_cold |
+| pd_current, analog and logic | <= 2 uA | | 1.79 uA (ff_hot) | schematic and gates | met |
+| active_power | <= 6 mW | 4.61 mW | | schematic | met |
+| stability, 20 mV step at code 0 | <= 50 ns | 7.6 ns | 9.2 ns (ss_cold) | schematic | met |
+| startup, latest of edge, pulses and ramp | <= 100 ns | 40.0 ns | 48.6 ns (ss_cold) | schematic | met |
+| model_cutoff, codes 0, 3, 8, 11 and 15 | <= 3 % | 0.64 % | 0.65 % (ss_cold) | model | met |
+| noise_stretch, 1 to 250 MHz | <= 250 uVrms | 115.4 uVrms | 115.4 uVrms (tt) | schematic, .noise | stretch, met |
+| logic_bench failures | 0 | 0 | | RTL | met |
+| logic_reset unknown outputs | 0 | 0 | | RTL | met |
+| flow_routed violations | 0 | 0 | | gates, routed | met |
+| flow_setup_slow / fast | >= 0 ns | 28.55 / 29.25 ns | | gates, routed | met |
+| flow_hold_slow / fast | >= 0 ns | 0.387 / 0.133 ns | | gates, routed | met |
+| flow_derate | >= 5 % | 5 % | | gates, routed | met |
+| drift at the held code (project) | +-3 % | 0 % | -1.59 % (ss_cold) | schematic | met |
+| detector_trip_mean (project) | +-1 % | -0.08 % | | schematic | met |
+| detector_trip_3sigma (project) | <= 2 % | 0.94 % | | schematic | met |
+| detector_common_mode (project) | +-0.1 dB | 0.000 dB | 0.000 dB | schematic | met |
+| trim_compression (project) | +-0.2 dB | -0.16 dB | -0.19 dB (ss_cold) | schematic | met |
+| pd_held_code (project) | 6 | | 6 (ff_hot) | schematic and gates | met |
+| fullscale_compression, 200 MHz (project) | <= 1 dB | 4.66 dB | 10.9 dB (ss_cold) | schematic | missed |
+
+The trimmed cut-off is 249.5 MHz at ss_cold and 251.0 MHz at ff_hot. The power-down figure is the whole IP at the reset code 6, with the trim logic as the kit's standard cells (0.82 uA) beside the analog part (0.97 uA). Every array switch opens in power-down, so only the logic's share moves with the held code (about 45 nA more at code 15).
+
+The four planted faults are each caught in the same runs: the search decision inverted fails logic_bench, the bit-0 units of ssf_n drawn open fail LVS, the start-up sense device ten times too wide fails startup, and the first biquad's code bus reversed fails model_cutoff (the model's law, fitted at codes 0 and 15, no longer holds at code 8).
+
+## 5 Trim
+
+In test mode the tester drives 0.3 Vppd at 250 MHz. A switched rppd shunt attenuates it at the pins, a divider taps the reference, and two AC-coupled rectifiers (three gain stages and a valley follower each) feed a comparator whose output `cmp` is high when the filter output lies below the reference. The logic binary-searches the smallest code whose output falls below the reference, starting at code 8, in at most five trials of 400 ns. Each trial code sits at one place in the search tree, so the trial code alone holds the search state. The divider places the trip 2% of cut-off above the -3 dB point, half a code step near 250 MHz, so that the search errs by at most half a step either way. The tester should wait 1 us after `test` rises before the start edge, because the detector's tail gates settle onto the bias line. The stored code is loaded later through `code_in` and `load`.
+
+The figure shows the search at tt from a fresh run of the chain bench (`make plots`, schematic): codes 8, 4, 6 and 5, then code 6.
+
+![Trim search at tt](doc/trim_search.png)
+
+The code scales each capacitor array as fixed units plus 1, 2, 4 and 8 switched units. At tt the cut-off runs from 331.6 MHz at code 0 to 181.5 MHz at code 15 (model bench, sign-off run, schematic), a step of 5.5% at code 0 and 3.0% at code 15. The trim budget below is built from measured terms, each named with its run; the terms add with their signs, because the trimmed_cutoff rows are single runs.
 
 | Term | Figure | Run |
 |---|---|---|
 | Code step, centred | -3.0 to +2.0% at code 2 (ss), -1.5 to +2.0% at code 10 (ff) | step law at tt; the centre from the divider |
-| Detector, mean | -0.11% | `detector_trip`, 30 samples, tt, schematic with ssf_n extracted |
-| Detector, three sigma | 0.97% | same run |
-| Compression of the trim tone | -0.13 to -0.19 dB, about +0.6 to +0.9% | `chain`, trim_gain_error_db, three corners |
-| Drift at the held code | -1.56% (ss_cold), -1.20% (ff_hot), -2.91% worst crossing | `chain` at the corners; crossing runs |
-| Found code and cut-off | tt: 6, 247.1 MHz; ss_cold: 2, 249.5 MHz; ff_hot: 10, 250.8 MHz | `chain`, three corners |
+| Detector, mean | -0.08% | `detector_trip`, 30 samples, tt, sign-off run |
+| Detector, three sigma | 0.94% | same run |
+| Compression of the trim tone | -0.13 to -0.19 dB, about +0.6 to +0.9% | `chain`, trim_gain_error_db, sign-off run |
+| Drift at the held code | -1.59% (ss_cold), -1.18% (ff_hot) | `chain`, sign-off run |
+| Found code and cut-off | tt: 6, 247.3 MHz; ss_cold: 2, 249.5 MHz; ff_hot: 10, 251.0 MHz | `chain`, sign-off run |
 
-The search at tt is drawn below from a fresh run of the chain bench (`make plots`). The code leaves its reset value 6 after the start edge at 400 ns, tries 8, 4, 6 and 5, and ends on code 6 with `done` asserted at 2.13 us. `cmp` is high at codes 8 and 6, where the output lies below the reference.
+No search ended on a range flag at any corner, and every one kept at least one spare code at each end.
 
-![Trim search at tt](doc/trim_search.png)
+## 6 Power-down and wake
 
-No search ended on a range flag at any corner or crossing, and every one kept at least one spare code at each end. At 27 C and 1.2 V the cut-off at one code spreads from 0.85 (ss with wcs passives) to 1.19 (ff with bcs passives) of typical.
+When `en` is low every bias line goes to its off rail, PMOS headers cut the shunts of ssf_n and the buffer's drains, and the code driver opens every array switch, so that no switch gate draws tunnelling current. The logic stays powered and keeps its code. The pd bench starts in power-down, resets the logic, stops the clock and reads the current after it settles. Its 1.79 uA at ff_hot (sign-off run) splits into 0.82 uA for the logic's 22 flip-flops and 89 other cells, and 0.97 uA for the analog part, mainly the off current sources of both sections and the ssf_n header. The failure note on power-down leakage gives the paths and the three attempts that led here.
 
-## 5 Results
-
-The table gives every row of the specification and the project's own rows, from one run of `signoff run signoff/maulband.toml` (ssf_n extracted with its fingers merged, every other block as its schematic with estimated wire loads) and one of `signoff run signoff/ssf_n.toml` (extracted). The maulband run ended in SIGNOFF OPEN, with every failure on the pending list, and the ssf_n run in SIGNOFF PASS. "Missed" rows are on the pending list.
-
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_typical, image rejection after trim | >= 20 dB | 57.7 dB | | | met |
-| function, image rejection after trim | >= 20 dB | 57.7 dB | 56.4 dB | 58.3 dB | met |
-| ripple to 0.8 of the trimmed cut-off | <= 1 dB | 0.19 dB | 0.19 dB | 0.31 dB | met |
-| rejection, 750 MHz to 2 GHz | >= 20 dB | 50.5 dB | 49.6 dB | 51.8 dB | met |
-| hd3, 0.3 Vppd out, 25 MHz | <= -40 dBc | -72.0 dBc | -59.1 dBc | -76.0 dBc | met |
-| offset, sigma of 30 mismatch samples | <= 4 mV | 2.32 mV | | | met |
-| cm_shift, ssf_p output less input CM | +-100 mV | 19.4 mV | 51.0 mV | -14.8 mV | met |
-| trimmed_cutoff, trim at 27 C and 1.2 V | 225 to 275 MHz | 247.1 MHz | 249.5 MHz | 250.8 MHz | met |
-| trim_span, ssf_n alone (extracted) | >= 1.70 | 1.810 | 1.812 | 1.811 | met |
-| wake, enable to 0.5 dB at 25 MHz | <= 150 ns | 36.9 ns | 66.3 ns | 20.6 ns | met |
-| wake_stretch | <= 50 ns | 36.9 ns | 66.3 ns | 20.6 ns | stretch, missed at ss_cold |
-| pd_current | <= 2 uA | | | 1.64 uA | met by the analog part; logic leakage not joined |
-| active_power | <= 6 mW | 4.61 mW | | | met |
-| stability, 20 mV step at code 0 | <= 50 ns | 7.6 ns | 9.2 ns | 5.4 ns | met |
-| startup, latest of edge, pulses and ramp | <= 100 ns | 40.0 ns | 48.6 ns | 37.1 ns | met |
-| model_cutoff | <= 3 % | | | | missed, the model is not built |
-| noise_stretch, 1 to 250 MHz | <= 250 uVrms | 115.7 uVrms | 103.6 uVrms | 115.6 uVrms | stretch, met |
-| logic_bench failures, logic_reset unknown outputs | 0 | 0, 0 | | | met |
-| flow_routed violations | 0 | 0 | | | met |
-| flow_setup_slow / fast | >= 0 ns | 28.78 / 29.35 ns | | | met |
-| flow_hold_slow / fast | >= 0 ns | 0.391 / 0.134 ns | | | met |
-| flow_derate | >= 5 % | 5 % | | | met |
-| drift (project) | +-3 % | 0 % | -1.56 % | -1.20 % | met |
-| detector_trip_mean (project) | +-1 % | -0.11 % | | | met |
-| detector_trip_3sigma (project) | <= 2 % | 0.97 % | | | met |
-| detector_common_mode (project) | +-0.1 dB | 0.000 dB | 0.000 dB | 0.000 dB | met |
-| trim_compression (project) | +-0.2 dB | -0.16 dB | -0.19 dB | -0.13 dB | met |
-| fullscale_compression, 200 MHz (project) | <= 1 dB | 4.65 dB | 10.9 dB | 1.88 dB | missed |
-
-The chain bench also prints the ripple at both ends of the code range. It is 0.35 dB at code 0 and 0.35 dB at code 15 at tt, 0.20 and 0.45 dB at ss_cold, and 0.61 and 0.21 dB at ff_hot (`signoff sim` of `chain` at each corner, same design).
-
-The wake transient at tt is drawn below from a fresh run of the wake bench (code 8, 25 MHz tone). The enable edge is at 100 ns, and the output stays within 0.5 dB of the settled tone from 36.9 ns after it.
+The wake figure shows the output after the enable edge at tt (wake bench, fresh run by `make plots`, schematic). The output is within 0.5 dB of its settled tone 37.1 ns after the edge at tt, 64.2 ns at ss_cold and 20.6 ns at ff_hot (sign-off run).
 
 ![Wake at tt](doc/wake.png)
 
-## 6 Crossings
+## 7 Chip-level model
 
-Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow (ff at 85 C and 1.08 V, ss with bcs passives at -40 C and 1.08 V, ff with wcs passives at 85 C and 1.32 V, tt with each passive corner) by `make crossings`. Every locked row is met at every crossing. The worst figures are a drift of -2.91% (ss with bcs passives), HD3 of -49.8 dBc (ff at 85 C and 1.08 V) and a ripple of 0.76 dB at the trimmed code (ff with wcs passives). The wake stretch row is missed at ss_cold and ss with bcs passives. The record is in `doc/crossings.rst`.
+`model/maulband.va` (OpenVAF, continuous time only) holds each section as two integrators with its f0, Q, zero fz, zero damping dz and DC gain k, in the form k (w0/wz)^2 (s^2 + s wz dz + wz^2) / (s^2 + s w0/Q + w0^2). The code arrives on four inputs, and each period (1/f0, 1/fz) is linear in the code between its fits at codes 0 and 15, because the switched units add capacitance in proportion to the code. The buffer is a gain with a cubic term, y - k3 y^3, whose k3 is fitted at codes 0 and 15 from the measured HD3. A first-order envelope on `en` carries the wake time constant, and the supply current follows the envelope between its power-down and active values. In test mode the model's detector compares full-wave levels of input and output and drives `cmp` for the trim logic.
 
-## 7 Layout of the first biquad
+The model bench (`benches/model.tcl`) runs at each corner through the sign-off header: AC of the chain at codes 0, 3, 8, 11 and 15, with each section fitted from 10 to 800 MHz at codes 0, 8 and 15, a 25 MHz tone at 0.3 and 0.15 Vppd output at codes 0 and 15, and the wake transient. It then runs the model with those parameters and compares the -3 dB cut-offs. The table gives the fitted parameters at code 0 and 15 and the comparison (sign-off run).
 
-`ssf_n` is drawn by one KLayout Python script (`layout/ssf_n.py`) from the kit's parametric cells, because KLayout has no Tcl binding. The followers and shunts of the two sides are interdigitated with dummies, the current sources are matched between the sides, and each of the three capacitor arrays places the P and N units in a common-centroid pattern inside a ring of dummy units. The cell is 168.1 um by 415.6 um (69,866 um2 with its rings), with 18,056 um2 of MIM, and the extraction adds 2,499 fF of wiring. It is clean in the kit's DRC and matches in LVS (`signoff run signoff/ssf_n.toml`). The picture below is drawn from a fresh GDS by `make layout-picture`.
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ssf_n f0, code 0 / 15 | 305.9 / 175.6 MHz | 250.6 / 142.9 MHz | 373.1 / 214.8 MHz |
+| ssf_n Q, code 0 / 15 | 0.558 / 0.537 | 0.577 / 0.558 | 0.541 / 0.519 |
+| ssf_n fz, code 0 / 15 | 940 / 592 MHz | 778 / 481 MHz | 1125 / 725 MHz |
+| ssf_p f0, code 0 / 15 | 327.5 / 170.7 MHz | 275.2 / 141.9 MHz | 389.6 / 206.3 MHz |
+| ssf_p Q, code 0 / 15 | 1.676 / 1.680 | 1.704 / 1.656 | 1.603 / 1.617 |
+| ssf_p fz, code 0 / 15 | 1234 / 836 MHz | 1052 / 714 MHz | 1473 / 995 MHz |
+| buffer gain | 0.770 | 0.762 | 0.782 |
+| k3, code 0 / 15 | 0.072 / 0.154 V^-2 | 0.351 / 0.103 V^-2 | 0.070 / 0.035 V^-2 |
+| wake time constant | 13.1 ns | 22.7 ns | 7.3 ns |
+| supply current, active | 3.84 mA | 2.46 mA | 5.51 mA |
+| model cut-off error, worst of five codes | 0.64% (code 0) | 0.65% (code 3) | 0.64% (code 0) |
+
+The model's power-down current comes from the first 100 ns of the wake run, before the enable edge, with the analog part alone. It reads 0.96 uA at ff_hot and a few nA at the other corners (-4 nA at ss_cold, where the nodes are still settling), so the pd bench is the figure to use.
+
+The figure compares the transistors (solid) and the model (dashed) at codes 0, 8 and 15 at tt (model bench, fresh run by `make plots`). The model's ripple and rejection are printed beside the transistors' at every compared code; at tt (sign-off run) the model reads a ripple of 0.40 dB at code 0 against 0.34 dB, and a rejection of 49.8 dB at code 8 against 51.0 dB.
+
+![Response over codes at tt](doc/response_codes.png)
+
+The model carries the sweeps over all sixteen codes (`make sweep`, recorded in `doc/sweep.rst` with its figure). With the parameters of each corner's model bench, the worst ripple is 0.44 dB (tt), 0.47 dB (ss_cold) and 0.68 dB (ff_hot), and the worst rejection 40.8 dB, 46.9 dB and 30.0 dB, each at code 0 or 15; every code meets the specification's ripple and rejection. The same target runs the trim logic through d_cosim against the model, with its capacitances scaled so that the right answer is each code in turn, and every one of the sixteen searches ends on its code.
+
+## 8 Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow (ff at 85 C and 1.08 V, ss with bcs passives at -40 C and 1.08 V, ff with wcs passives at 85 C and 1.32 V, tt with each passive corner) by `make crossings`. The record, with its run, is in `doc/crossings.rst`.
+
+CROSSINGS_SUMMARY
+
+## 9 Layout of the first biquad
+
+`ssf_n` is drawn by one KLayout Python script (`layout/ssf_n.py`) from the kit's parametric cells, because KLayout has no Tcl binding. The followers and shunts of the two sides are interdigitated with dummies, the current sources are matched between the sides, and each of the three capacitor arrays places the P and N units in a common-centroid pattern inside a ring of dummy units. The cell is 168.1 um by 415.6 um (69,866 um2 with its rings), with 18,056 um2 of MIM. It is clean in the kit's DRC and matches in LVS, and trim_span reads 1.809 to 1.811 over the three corners (`signoff run signoff/ssf_n.toml`, extracted). The picture is drawn from a fresh GDS by `make layout-picture`.
 
 ![Layout of ssf_n](doc/ssf_n_layout.png)
 
-## 8 Rows still missed
+## 10 Rows still missed
 
-The pending list `signoff/pending` holds every open row and every part not built yet, each with its reason, and CI prints it. In short: the full-scale 200 MHz compression (three recorded attempts, none within 6 mW), the Verilog-A model with its row and its planted fault, the logic's leakage in the power-down bench, the wake stretch row at ss_cold, and the step bench at ss_cold, whose operating point is still found through ngspice's transient fallback.
+The pending list `signoff/pending` holds every open row, each with its reason, and CI prints it. Two rows are open.
 
-## 9 Use
+| Row | Limit | Best figure | Reason |
+|---|---|---|---|
+| fullscale_compression (project) | <= 1 dB | 1.46 dB at tt (a recorded attempt, not kept); 4.66 dB at tt and 10.9 dB at ss_cold as built | each SSF device would need gm/Id near 9 S/A, about 6.3 mW at tt; three attempts are recorded in the failure note on full-scale compression |
+| wake_stretch | <= 50 ns | 37.1 ns at tt, 64.2 ns at ss_cold | a stretch row, which gates nothing |
 
-The main job builds the layout and its extraction, runs the typical chain (production trim, tone and image, AC and HD3) and prints its table:
+## 11 Use
+
+The main job builds the d_cosim library, the model, the layout and its extraction, runs the typical chain (production trim, tone and image, AC and HD3) and prints its table:
 
     make
 
-The tests that CI runs (unit tests of the measurement code, the d_cosim build, the layout and its extraction, and `signoff run` on every configuration in `signoff/`):
+The tests that CI runs (unit tests of the measurement code, the d_cosim and model builds, the logic's gate netlist, the layout and its extraction, and `signoff run` on every configuration in `signoff/`):
 
     make check
 
-`.ci/run` installs what it uses and calls `make check`. Outside CI, `make crossings` runs the crossing corners, `make sweep` fits the Verilog-A model at the three corners and records its ripple, rejection and trim search over every code in `doc/sweep.rst`, `make layout` writes `build/layout/ssf_n.gds`, and `make layout-picture` draws the layout picture. `make plots` runs the chain, wake and model benches afresh at tt into `build/plots/` and draws the datasheet figures in `doc/` with gnuplot, then the layout picture. Each figure names its bench, its corner and the netlists simulated.
+`.ci/run` installs what it uses and calls `make check`. Outside CI:
 
-## 10 Tools
+| Target | Does |
+|---|---|
+| `make sweep` | fits the model at the three corners, records its ripple, rejection and trim search over every code in `doc/sweep.rst` |
+| `make plots` | runs the chain, wake and model benches afresh at tt into `build/plots/` and draws the figures of this datasheet in `doc/` with gnuplot, then the layout picture |
+| `make crossings` | runs the crossing corners |
+| `make layout`, `make layout-picture` | writes `build/layout/ssf_n.gds`, draws the layout picture |
 
-The project needs these tools on the path: `signoff` (the sign-off command of this workplace), ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, Tcl 8.6, KLayout's Python module in `$PYTHON_EXE`, gnuplot (Debian's gnuplot-nox) for `make plots`, and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and is not a sign-off.
+For a chip-level simulation, compile the model (`make model`, which writes `build/model/maulband.osdi`), load it with `osdi` in `.spiceinit`, and instantiate it as `N1 vdd vss inp inn outp outn en test cap0 cap1 cap2 cap3 cmp NAME` with a `.model NAME maulband` card. The model bench writes the card's parameters for its corner into `model_params.txt` in its run folder, and `model/card.tcl` turns that file into the card.
 
-## 11 Files
+## 12 Tools
+
+The project needs `signoff` on the path. It is the sign-off command of the project: it runs the benches at the locked corners, checks the layout, compares the project with its locked limits and judges every row, and the project writes none of its checks. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and is not a sign-off.
+
+It also needs ngspice 45 with d_cosim and `vlnggen`, OpenVAF, Verilator, Icarus Verilog, Yosys with `read_slang`, OpenROAD-flow-scripts in `$FLOW_HOME`, Tcl 8.6, KLayout's Python module in `$PYTHON_EXE`, and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. `make plots` and `make sweep` also need gnuplot (Debian's gnuplot-nox), which CI does not run.
+
+## 13 Files
 
 The repository is laid out as follows.
 
@@ -147,9 +201,10 @@ The repository is laid out as follows.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, `maulband.sp` is the top level |
 | layout/ | the layout script of ssf_n and the finger merger of its extraction |
-| benches/ | ngspice testbenches, the chain bench (`chain.tcl`), the measurement procs (`measure.tcl`, `post.tcl`, `detector_post.tcl`, `startup_post.tcl`) and the crossing configurations |
+| model/ | the Verilog-A model and its parameter cards |
+| benches/ | ngspice testbenches, the chain and model benches (`chain.tcl`, `model.tcl`), the model sweep (`sweep.tcl`), the measurement and fitting procs (`measure.tcl`, `fit.tcl`, `post.tcl`, `detector_post.tcl`, `startup_post.tcl`) and the crossing configurations |
 | rtl/, tb/ | trim logic, its d_cosim wrapper, its two testbenches and their shared set-up |
-| flow/ | OpenROAD configuration, constraints and run script of the trim logic |
+| flow/ | OpenROAD configuration, constraints and run script of the trim logic, and the gate netlist for the pd bench (`synth_gates.tcl`, `gates_spice.tcl`) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design review, crossings, model sweep, failure notes, the layout picture and the datasheet figures with their generator (`plots.tcl`, one gnuplot script a figure) |
 | tests/ | unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

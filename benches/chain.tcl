@@ -189,15 +189,21 @@ proc pulse_source {t0 t1} {
 # Trim transient at production conditions
 # -----------------------------------------------------------------------------
 
-proc trim_deck {} {
-    global t_start t_trim_end
+# the tester's 0.3 Vppd tone at 250 MHz, enable, test mode and a start pulse
+proc trim_sources {} {
+    global t_start
     set tester "0.075 * sin(2 * pi * 250e6 * time)"
-    return "[deck_head "chain: trim on the 250 MHz tone at 27 C and 1.2 V" 1]
-Bsp    sp 0 v = 0.8 + $tester
+    return "Bsp    sp 0 v = 0.8 + $tester
 Bsn    sn 0 v = 0.8 - $tester
 Ven    en_s   0 pwl(0 0 10n 0 10.1n {vdd})
 Vtest  test_s 0 {vdd}
-[logic_block [pulse_source $t_start [expr {$t_start + 200e-9}]] 0 0]
+[logic_block [pulse_source $t_start [expr {$t_start + 200e-9}]] 0 0]"
+}
+
+proc trim_deck {} {
+    global t_trim_end
+    return "[deck_head "chain: trim on the 250 MHz tone at 27 C and 1.2 V" 1]
+[trim_sources]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -239,10 +245,10 @@ wrdata hold.txt v(inp) v(inn) v(outp) v(outn) v(cap0) v(cap1) v(cap2) v(cap3)
 
 # In test mode the attenuator, divider and rectifiers load the path as they
 # do during the search, so that AC run is the reference for compression.
-proc ac_deck {name code {test 0} {production 0}} {
+# differential AC at the DAC, enabled, at one code, normal or test mode
+proc ac_sources {code {test 0}} {
     set level [expr {$test ? "{vdd}" : "0"}]
-    return "[deck_head "chain: AC response at code $code, test $test" $production]
-Vsp    sp 0 dc 0.8 ac 0.5
+    return "Vsp    sp 0 dc 0.8 ac 0.5
 Vsn    sn 0 dc 0.8 ac -0.5
 Ven    en_s   0 {vdd}
 Vtest  test_s 0 $level
@@ -251,7 +257,12 @@ Vtest  test_s 0 $level
 set wr_singlescale
 set wr_vecnames
 op
-ac dec 100 1meg 3g
+ac dec 100 1meg 3g"
+}
+
+proc ac_deck {name code {test 0} {production 0}} {
+    return "[deck_head "chain: AC response at code $code, test $test" $production]
+[ac_sources $code $test]
 let pins = v(inp) - v(inn)
 let source = v(sp) - v(sn)
 let out = v(outp) - v(outn)
@@ -267,14 +278,9 @@ proc ac_figures {name} {
     set f [measure::column $data frequency]
     set gain [measure::gain_db [measure::column $data real(h)] [measure::column $data imag(h)]]
     set source_gain [measure::gain_db [measure::column $data real(hs)] [measure::column $data imag(hs)]]
-    set reference [lindex $gain 0]
-    set cutoff [measure::cutoff $f $gain $reference 3.0]
-    lassign [measure::extremes $f $gain [lindex $f 0] [expr {0.8 * $cutoff}]] high low
-    lassign [measure::extremes $f $gain 750e6 2e9] stop_high stop_low
-    return [dict create cutoff $cutoff ripple [expr {$high - $low}] \
-        rejection [expr {$reference - $stop_high}] \
+    return [dict merge [measure::response_figures $f $gain] [dict create \
         gain250 [measure::value_at $f $gain 250e6] \
-        source_gain25 [measure::value_at $f $source_gain 25e6]]
+        source_gain25 [measure::value_at $f $source_gain 25e6]]]
 }
 
 # -----------------------------------------------------------------------------

@@ -353,6 +353,17 @@ proc measure::extremes {f gain f0 f1} {
 # Output
 # -----------------------------------------------------------------------------
 
+# -3 dB cut-off against the first point, ripple up to 0.8 of the cut-off,
+# and rejection from 750 MHz to 2 GHz below the first point
+proc measure::response_figures {f gain} {
+    set reference [lindex $gain 0]
+    set cutoff [cutoff $f $gain $reference 3.0]
+    lassign [extremes $f $gain [lindex $f 0] [expr {0.8 * $cutoff}]] high low
+    lassign [extremes $f $gain 750e6 2e9] stop_high stop_low
+    return [dict create cutoff $cutoff ripple [expr {$high - $low}] \
+        rejection [expr {$reference - $stop_high}]]
+}
+
 proc measure::figure {name value} {
     if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
         error "measure: figure $name is '$value'"

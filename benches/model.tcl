@@ -28,16 +28,7 @@ set fit_high 800e6
 # AC of the chain at one code, probed at the outputs of each section
 proc section_deck {code} {
     return "[deck_head "model: AC of each section at code $code"]
-Vsp    sp 0 dc 0.8 ac 0.5
-Vsn    sn 0 dc 0.8 ac -0.5
-Ven    en_s   0 {vdd}
-Vtest  test_s 0 0
-[code_sources $code]
-.control
-set wr_singlescale
-set wr_vecnames
-op
-ac dec 100 1meg 3g
+[ac_sources $code]
 let pins = v(inp) - v(inn)
 let middle = v(xdut.mp) - v(xdut.mn)
 let filtered = v(xdut.fp) - v(xdut.fn)
@@ -86,16 +77,7 @@ Xload  outp outn mixer_load
 Xlegs  sp sn inp inn dac_legs
 Xen    en_s en logic_pin
 Xtest  test_s test logic_pin
-Vsp    sp 0 dc 0.8 ac 0.5
-Vsn    sn 0 dc 0.8 ac -0.5
-Ven    en_s   0 {vdd}
-Vtest  test_s 0 0
-[code_sources $code]
-.control
-set wr_singlescale
-set wr_vecnames
-op
-ac dec 100 1meg 3g
+[ac_sources $code]
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 wrdata model$code.txt real(h) imag(h)
 .endc
@@ -103,17 +85,8 @@ wrdata model$code.txt real(h) imag(h)
 }
 
 # -----------------------------------------------------------------------------
-# Figures of one response
+# Responses
 # -----------------------------------------------------------------------------
-
-proc response_figures {f gain} {
-    set reference [lindex $gain 0]
-    set cutoff [measure::cutoff $f $gain $reference 3.0]
-    lassign [measure::extremes $f $gain [lindex $f 0] [expr {0.8 * $cutoff}]] high low
-    lassign [measure::extremes $f $gain 750e6 2e9] stop_high stop_low
-    return [dict create cutoff $cutoff ripple [expr {$high - $low}] \
-        rejection [expr {$reference - $stop_high}]]
-}
 
 proc complex_column {data name} {
     return [list [measure::column $data real($name)] [measure::column $data imag($name)]]
@@ -221,8 +194,8 @@ proc main {} {
         set f [measure::column $data frequency]
         set model_gain [measure::gain_db {*}[complex_column $data h]]
         write_response response_code$code.txt $f $chain($code) $model_gain
-        set ours($code) [response_figures $f $model_gain]
-        set theirs($code) [response_figures $frequency($code) $chain($code)]
+        set ours($code) [measure::response_figures $f $model_gain]
+        set theirs($code) [measure::response_figures $frequency($code) $chain($code)]
         dict set pairs $code [list [dict get $theirs($code) cutoff] [dict get $ours($code) cutoff]]
     }
     lassign [fit::worst_error $pairs] worst worst_code

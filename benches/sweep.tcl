@@ -138,17 +138,12 @@ wrdata ac.txt real(h) imag(h)
 # The search deck is that of the chain, with the model in place of the
 # transistors, at 27 C and 1.2 V. Only the last 100 ns are kept.
 proc model_trim_deck {code params scale} {
-    global t_start t_gain t_trim_end trim_temp trim_vdd
-    set tester "0.075 * sin(2 * pi * 250e6 * time)"
+    global t_gain t_trim_end trim_temp trim_vdd
     return "[model_head "sweep: trim search on the model, aimed at code $code" $params \
         [dict create cap_scale $scale] $trim_temp $trim_vdd]
 Xen    en_s   en   logic_pin
 Xtest  test_s test logic_pin
-Bsp    sp 0 v = 0.8 + $tester
-Bsn    sn 0 v = 0.8 - $tester
-Ven    en_s   0 pwl(0 0 10n 0 10.1n {vdd})
-Vtest  test_s 0 {vdd}
-[logic_block [pulse_source $t_start [expr {$t_start + 200e-9}]] 0 0]
+[trim_sources]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -167,12 +162,7 @@ proc response_figures {file} {
     set data [measure::read_wrdata $file]
     set f [measure::column $data frequency]
     set gain [measure::gain_db [measure::column $data real(h)] [measure::column $data imag(h)]]
-    set reference [lindex $gain 0]
-    set cutoff [measure::cutoff $f $gain $reference 3.0]
-    lassign [measure::extremes $f $gain [lindex $f 0] [expr {0.8 * $cutoff}]] high low
-    lassign [measure::extremes $f $gain 750e6 2e9] stop_high stop_low
-    return [dict create cutoff $cutoff ripple [expr {$high - $low}] \
-        rejection [expr {$reference - $stop_high}]]
+    return [measure::response_figures $f $gain]
 }
 
 # Code and value of the worst figure over the codes, the largest for max and

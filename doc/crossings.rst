@@ -33,53 +33,59 @@ every row at the crossing's own temperature and supply.
 2 Results
 =========
 
-The chain figures are given below, from the run named above (schematic, with
-ssf_n extracted). Every locked row of the chain is met at every crossing.
+The figures below come from the run of ``make crossings`` on 2026-12-22 at
+22:40 UTC, on the design with the power-down changes of the last step
+(schematic, with ssf_n extracted). Every locked row of the chain is met at
+every crossing.
 
 +------------+------+-----------+-----------+--------+--------+--------+--------+------------+
 | Crossing   | Code | Cut-off   | Cut-off   | Drift  | Ripple | Reject | HD3    | Trim comp. |
 |            |      | 27 C 1.2V | crossing  |        |        |        |        |            |
 +============+======+===========+===========+========+========+========+========+============+
-| ss_cold    | 2    | 253.4 MHz | 249.5 MHz | -1.56% | 0.19   | 49.6   | -59.1  | -0.19 dB   |
+| ss_cold    | 2    | 253.6 MHz | 249.5 MHz | -1.59% | 0.19   | 49.6   | -55.9  | -0.19 dB   |
 +------------+------+-----------+-----------+--------+--------+--------+--------+------------+
-| ff_hot_low | 10   | 253.8 MHz | 246.5 MHz | -2.88% | 0.25   | 51.1   | -49.8  | -0.13 dB   |
+| ff_hot_low | 10   | 254.0 MHz | 246.6 MHz | -2.90% | 0.25   | 51.1   | -46.8  | -0.13 dB   |
 +------------+------+-----------+-----------+--------+--------+--------+--------+------------+
-| ss_bcs     | 10   | 250.4 MHz | 243.1 MHz | -2.91% | 0.47   | 51.5   | -53.2  | -0.19 dB   |
+| ss_bcs     | 10   | 250.5 MHz | 243.2 MHz | -2.94% | 0.47   | 51.5   | -50.1  | -0.19 dB   |
 +------------+------+-----------+-----------+--------+--------+--------+--------+------------+
-| ff_wcs     | 3    | 244.5 MHz | 240.6 MHz | -1.58% | 0.76   | 49.7   | -72.1  | -0.15 dB   |
+| ff_wcs     | 3    | 244.7 MHz | 240.8 MHz | -1.55% | 0.81   | 49.7   | -72.4  | -0.15 dB   |
 +------------+------+-----------+-----------+--------+--------+--------+--------+------------+
-| tt_wcs     | 2    | 254.7 MHz | 254.7 MHz | 0      | 0.46   | 49.4   | -70.4  | -0.16 dB   |
+| tt_wcs     | 2    | 254.8 MHz | 254.8 MHz | 0      | 0.45   | 49.4   | -71.3  | -0.16 dB   |
 +------------+------+-----------+-----------+--------+--------+--------+--------+------------+
-| tt_bcs     | 10   | 251.9 MHz | 251.9 MHz | 0      | 0.29   | 51.6   | -72.1  | -0.15 dB   |
+| tt_bcs     | 10   | 252.0 MHz | 252.0 MHz | 0      | 0.30   | 51.6   | -71.6  | -0.15 dB   |
 +------------+------+-----------+-----------+--------+--------+--------+--------+------------+
 
 Ripple is in dB up to 0.8 of the cut-off, rejection in dB from 750 MHz to 2
 GHz, HD3 in dBc at 0.3 Vppd and 25 MHz. No search ended on a range flag, and
 every crossing kept at least one spare code at each end. The ripple at code 0
-reached 0.94 dB at ff_wcs, the highest of any code and crossing.
+reached 0.93 dB at ff_wcs, the highest of any code and crossing. The drift
+at ss_bcs (-2.94%) and HD3 at ff_hot_low (-46.8 dBc, with the 24 mV drop of
+the ssf_n header at low supply) are the figures nearest their limits.
 
-The short benches of the other blocks gave these figures at the crossings.
+The short benches of the other blocks gave these figures at the crossings,
+from the same run.
 
 +------------+--------+-----------+---------+----------+------------+---------------+
 | Crossing   | Wake   | Stability | Startup | cm_shift | Trim span  | Detector level|
 |            |        |           |         |          | (ssf_n)    | shift         |
 +============+========+===========+=========+==========+============+===============+
-| ss_cold    | 66.3   | 9.2       | 48.6    | +51.0    | 1.812      | < 1e-8 dB     |
+| ss_cold    | 64.2   | 9.2       | 48.6    | +50.5    | 1.811      | < 1e-8 dB     |
 +------------+--------+-----------+---------+----------+------------+---------------+
-| ff_hot_low | 32.0   | 5.6       | 35.3    | -29.1    | 1.814      | < 1e-8 dB     |
+| ff_hot_low | 32.3   | 5.6       | 35.3    | -30.5    | 1.814      | < 1e-8 dB     |
 +------------+--------+-----------+---------+----------+------------+---------------+
-| ss_bcs     | 57.1   | 7.0       | 49.8    | +51.1    | 1.794      | < 1e-8 dB     |
+| ss_bcs     | 52.9   | 7.0       | 49.8    | +50.4    | 1.794      | < 1e-8 dB     |
 +------------+--------+-----------+---------+----------+------------+---------------+
-| ff_wcs     | 27.1   | 7.2       | 41.2    | -13.6    | 1.826      | < 1e-8 dB     |
+| ff_wcs     | 27.3   | 7.2       | 41.2    | -14.3    | 1.826      | < 1e-8 dB     |
 +------------+--------+-----------+---------+----------+------------+---------------+
-| tt_wcs     | 40.3   | 7.4       | 42.2    | +19.6    | 1.817      | < 1e-8 dB     |
+| tt_wcs     | 40.5   | 7.4       | 42.2    | +18.9    | 1.817      | < 1e-8 dB     |
 +------------+--------+-----------+---------+----------+------------+---------------+
-| tt_bcs     | 32.6   | 6.6       | 36.9    | +19.2    | 1.800      | < 1e-8 dB     |
+| tt_bcs     | 32.6   | 6.6       | 37.1    | +18.4    | 1.800      | < 1e-8 dB     |
 +------------+--------+-----------+---------+----------+------------+---------------+
 
 Wake, stability (settling of a 20 mV step at code 0) and start-up are in ns,
 cm_shift in mV. Every row is met except the stretch row for wake (50 ns),
-missed at ss_cold and ss_bcs.
+missed at ss_cold and ss_bcs. The model bench and the pd bench were not run
+at the crossings.
 
 3 Cases mended
 ==============

@@ -59,8 +59,8 @@ Ripple is in dB up to 0.8 of the cut-off, rejection in dB from 750 MHz to 2
 GHz, HD3 in dBc at 0.3 Vppd and 25 MHz. No search ended on a range flag, and
 every crossing kept at least one spare code at each end. The ripple at code 0
 reached 0.93 dB at ff_wcs, the highest of any code and crossing. The drift
-at ss_bcs (-2.94%) and HD3 at ff_hot_low (-46.8 dBc, with the 24 mV drop of
-the ssf_n header at low supply) are the figures nearest their limits.
+at ss_bcs (-2.94%) and HD3 at ff_hot_low (-46.8 dBc, against -49.8 dBc
+before the narrower headers) are the figures nearest their limits.
 
 The short benches of the other blocks gave these figures at the crossings,
 from the same run.

@@ -149,7 +149,7 @@ The model carries the sweeps over all sixteen codes (`make sweep`, recorded in `
 
 Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow (ff at 85 C and 1.08 V, ss with bcs passives at -40 C and 1.08 V, ff with wcs passives at 85 C and 1.32 V, tt with each passive corner) by `make crossings`. The record, with its run, is in `doc/crossings.rst`.
 
-Every locked row is met at every crossing (run of 2026-12-22, 22:40 UTC, schematic with ssf_n extracted). The figures nearest their limits are a drift of -2.94% (ss with bcs passives), HD3 of -46.8 dBc (ff at 85 C and 1.08 V, where the ssf_n header's drop costs headroom) and a ripple of 0.81 dB at the trimmed code (ff with wcs passives). The wake stretch row is missed at ss_cold and ss with bcs passives. The model and pd benches were not run at the crossings.
+Every locked row is met at every crossing (run of 2026-12-22, 22:40 UTC, schematic with ssf_n extracted). The figures nearest their limits are a drift of -2.94% (ss with bcs passives), HD3 of -46.8 dBc (ff at 85 C and 1.08 V, -49.8 dBc before the narrower headers of this design) and a ripple of 0.81 dB at the trimmed code (ff with wcs passives). The wake stretch row is missed at ss_cold and ss with bcs passives. The model and pd benches were not run at the crossings.
 
 ## 9 Layout of the first biquad
 

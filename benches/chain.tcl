@@ -243,8 +243,6 @@ wrdata hold.txt v(inp) v(inn) v(outp) v(outn) v(cap0) v(cap1) v(cap2) v(cap3)
 # AC at the found code and at both ends of the range
 # -----------------------------------------------------------------------------
 
-# In test mode the attenuator, divider and rectifiers load the path as they
-# do during the search, so that AC run is the reference for compression.
 # differential AC at the DAC, enabled, at one code, normal or test mode
 proc ac_sources {code {test 0}} {
     set level [expr {$test ? "{vdd}" : "0"}]
@@ -260,6 +258,8 @@ op
 ac dec 100 1meg 3g"
 }
 
+# In test mode the attenuator, divider and rectifiers load the path as they
+# do during the search, so that AC run is the reference for compression.
 proc ac_deck {name code {test 0} {production 0}} {
     return "[deck_head "chain: AC response at code $code, test $test" $production]
 [ac_sources $code $test]
@@ -303,6 +303,17 @@ tran 0.1n 460n 0 0.1n
 wrdata hd3.txt v(outp) v(outn)
 .endc
 .end"
+}
+
+# Output fundamental and third harmonic (peak volts) of a 25 MHz tone at
+# code, with the source set for output_vppd from the gain at 25 MHz.
+proc hd3_tones {code output_vppd source_gain_db} {
+    set amplitude [expr {$output_vppd / 2 / pow(10, $source_gain_db / 20)}]
+    run_deck hd3 [hd3_deck $code $amplitude]
+    set data [measure::read_wrdata hd3.txt]
+    set t [measure::column $data time]
+    set out [measure::difference $data v(outp) v(outn)]
+    return [list [measure::tone $t $out 25e6 300e-9 460e-9] [measure::tone $t $out 75e6 300e-9 460e-9]]
 }
 
 # -----------------------------------------------------------------------------
@@ -366,14 +377,7 @@ proc main {} {
     }
     set found $ac($code)
 
-    # differential peak at the source for 0.15 V peak (0.3 Vppd) at the output
-    set amplitude [expr {0.15 / pow(10, [dict get $found source_gain25] / 20)}]
-    run_deck hd3 [hd3_deck $code $amplitude]
-    set data [measure::read_wrdata hd3.txt]
-    set t [measure::column $data time]
-    set out [measure::difference $data v(outp) v(outn)]
-    set fundamental [measure::tone $t $out 25e6 300e-9 460e-9]
-    set third [measure::tone $t $out 75e6 300e-9 460e-9]
+    lassign [hd3_tones $code 0.3 [dict get $found source_gain25]] fundamental third
 
     set cutoff [dict get $found cutoff]
     set trim_cutoff [dict get $trimmed cutoff]

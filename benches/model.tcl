@@ -139,13 +139,8 @@ proc main {} {
     # HD3 at codes 0 and 15, at 0.3 and 0.15 Vppd output
     foreach code {0 15} {
         foreach level {0.3 0.15} {
-            set amplitude [expr {$level / 2 / pow(10, $source_gain($code) / 20)}]
-            run_deck hd3 [hd3_deck $code $amplitude]
-            set data [measure::read_wrdata hd3.txt]
-            set t [measure::column $data time]
-            set out [measure::difference $data v(outp) v(outn)]
-            set fundamental($code,$level) [measure::tone $t $out 25e6 300e-9 460e-9]
-            set third($code,$level) [measure::tone $t $out 75e6 300e-9 460e-9]
+            lassign [hd3_tones $code $level $source_gain($code)] \
+                fundamental($code,$level) third($code,$level)
         }
     }
 

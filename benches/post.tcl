@@ -45,14 +45,7 @@ proc post::pd {} {
     set vdd $::env(SIGNOFF_VDD)
     set code 0
     foreach bit {0 1 2 3} {
-        set window {}
-        foreach ti $t vi [measure::column $data v(cap$bit)] {
-            if {$ti >= $t0} {
-                lappend window $vi
-            }
-        }
-        set low [tcl::mathfunc::min {*}$window]
-        set high [tcl::mathfunc::max {*}$window]
+        lassign [measure::extremes $t [measure::column $data v(cap$bit)] $t0 $t1] high low
         if {$high < 0.1 * $vdd && $low > -0.1 * $vdd} {
             continue
         }

@@ -47,7 +47,7 @@ proc route_violations {route_log} {
 # Unannotated drivers that the session also reports as outputs with no net,
 # such as the dummy loads that clock tree synthesis hangs on a clock net.
 # They drive no wire, so they can have no parasitics. Any other unannotated
-# driver is returned as well, so that the count above keeps it.
+# driver is left out, so that it still counts against the total.
 proc floating_drivers {log} {
     set lines [split [read_text $log] "\n"]
     set floating {}

@@ -68,6 +68,17 @@ module maulband(vdd, vss, inp, inn, outp, outn, en, test, cap0, cap1, cap2, cap3
     parameter real gscale      = 1e-3  from (0:inf);
 
     // ------------------------------------------------------------------------
+    // Array law
+    // ------------------------------------------------------------------------
+
+    // straight line between the fits at codes 0 and 15
+    analog function real law;
+        input at0, at15, share;
+        real  at0, at15, share;
+        law = at0 + share * (at15 - at0);
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Variables
     // ------------------------------------------------------------------------
 
@@ -88,17 +99,17 @@ module maulband(vdd, vss, inp, inn, outp, outn, en, test, cap0, cap1, cap2, cap3
 
         // The switched units add capacitance in proportion to the code, so
         // the periods 1/f0 and 1/fz are linear in the code, not f0 and fz.
-        w0n = 2 * `M_PI / (cap_scale * (1 / f0n_0 + share * (1 / f0n_15 - 1 / f0n_0)));
-        wzn = 2 * `M_PI / (cap_scale * (1 / fzn_0 + share * (1 / fzn_15 - 1 / fzn_0)));
-        qn  = qn_0 + share * (qn_15 - qn_0);
-        dzn = dzn_0 + share * (dzn_15 - dzn_0);
-        kn  = kn_0 + share * (kn_15 - kn_0);
-        w0p = 2 * `M_PI / (cap_scale * (1 / f0p_0 + share * (1 / f0p_15 - 1 / f0p_0)));
-        wzp = 2 * `M_PI / (cap_scale * (1 / fzp_0 + share * (1 / fzp_15 - 1 / fzp_0)));
-        qp  = qp_0 + share * (qp_15 - qp_0);
-        dzp = dzp_0 + share * (dzp_15 - dzp_0);
-        kp  = kp_0 + share * (kp_15 - kp_0);
-        k3  = k3_0 + share * (k3_15 - k3_0);
+        w0n = 2 * `M_PI / (cap_scale * law(1 / f0n_0, 1 / f0n_15, share));
+        wzn = 2 * `M_PI / (cap_scale * law(1 / fzn_0, 1 / fzn_15, share));
+        qn  = law(qn_0, qn_15, share);
+        dzn = law(dzn_0, dzn_15, share);
+        kn  = law(kn_0, kn_15, share);
+        w0p = 2 * `M_PI / (cap_scale * law(1 / f0p_0, 1 / f0p_15, share));
+        wzp = 2 * `M_PI / (cap_scale * law(1 / fzp_0, 1 / fzp_15, share));
+        qp  = law(qp_0, qp_15, share);
+        dzp = law(dzp_0, dzp_15, share);
+        kp  = law(kp_0, kp_15, share);
+        k3  = law(k3_0, k3_15, share);
 
         // first section: k (w0/wz)^2 (s^2 + s wz dz + wz^2) / (s^2 + s w0/Q
         // + w0^2) as two integrators, k being the gain at DC and dz the

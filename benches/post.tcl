@@ -88,26 +88,12 @@ proc post::wake {} {
     measure::figure wake_amplitude_mv [expr {1e3 * $amplitude}]
 }
 
-# 200 MHz tone at 0.3 Vppd output, gain in the last 100 ns against the AC gain
-proc post::fullscale {} {
-    set ac [measure::read_wrdata fullscale_ac.txt]
-    set small [lindex [measure::column $ac gain] 0]
-    set data [measure::read_wrdata fullscale.txt]
-    set t [measure::column $data time]
-    set out [measure::difference $data v(outp) v(outn)]
-    set source [measure::difference $data v(sp) v(sn)]
-    set output [measure::tone $t $out 200e6 100e-9 200e-9]
-    set large [expr {$output / [measure::tone $t $source 200e6 100e-9 200e-9]}]
-    measure::figure compression_db [expr {20 * log10($small / $large)}]
-    measure::figure output_vppd [expr {2 * $output}]
-}
-
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
 if {$argc != 1 || [info procs post::[lindex $argv 0]] eq {}} {
-    puts stderr "usage: tclsh post.tcl dc|power|pd|step|wake|fullscale"
+    puts stderr "usage: tclsh post.tcl dc|power|pd|step|wake"
     exit 2
 }
 if {[info exists env(SIGNOFF_DIR)]} {

@@ -180,29 +180,4 @@ test wake-dead {no tone at the end fails} -body {
     run_post $folder wake
 } -returnCodes error -match glob -result {*did not wake*}
 
-# -----------------------------------------------------------------------------
-# full-scale tone
-# -----------------------------------------------------------------------------
-
-proc fullscale_case {folder small large} {
-    write_data $folder fullscale_ac.txt {frequency gain} [list [list 2e8 $small]]
-    set rows {}
-    for {set i 0} {$i <= 10000} {incr i} {
-        set t [expr {$i * 20e-12}]
-        set source [expr {0.1 * sin(2 * acos(-1) * 200e6 * $t)}]
-        set out [expr {$large * $source}]
-        lappend rows [list $t [expr {0.3 + $out / 2}] [expr {0.3 - $out / 2}] [expr {0.8 + $source / 2}] [expr {0.8 - $source / 2}]]
-    }
-    write_data $folder fullscale.txt {time v(outp) v(outn) v(sp) v(sn)} $rows
-    return [format %.2f [value [run_post $folder fullscale] compression_db]]
-}
-
-test fullscale-known {a large-signal gain half the small one is 6.02 dB} -body {
-    fullscale_case [makeDirectory fullscale_half] 0.6 0.3
-} -result {6.02}
-
-test fullscale-none {equal gains give 0 dB} -body {
-    fullscale_case [makeDirectory fullscale_equal] 0.6 0.6
-} -result {0.00}
-
 cleanupTests

@@ -1,6 +1,6 @@
-detector trip with equal and shifted input levels
+detector: comparator input against the input level and the tone
 * ====================================================================
-* detector.sp   detector trip and level rejection testbench
+* detector.sp   level rejection of the detector, three short runs
 * ====================================================================
 
 * --------------------------------------------------------------------
@@ -13,7 +13,9 @@ Ven  esrc 0 {vdd}
 Ren  esrc en 100
 XBIAS vdd 0 en enb vbn vbp bias
 
-Vtest tsrc 0 PULSE(0 {vdd} 1n 100p 100p 1 2)
+* Test mode from the start, so that the operating point holds the
+* detector's own bias and only the rectified tone settles.
+Vtest tsrc 0 {vdd}
 Rtest tsrc test 100
 
 * --------------------------------------------------------------------
@@ -32,14 +34,11 @@ XREF dp dn outr vcm vbn vbp test vdd 0 rectifier
 * --------------------------------------------------------------------
 * Filter output stand-in
 * --------------------------------------------------------------------
-* The tone holds at -2 dB of aref for 300 ns while the couplings settle,
-* then rises by 2 dB per microsecond to +2 dB. The span covers the
-* attenuator spread, which moves the reference by about 1 dB at the corners.
-* aref is the tap amplitude at tt.
-.param aref=0.0184 vfcm=0.8 tramp=300n
-.func gain_ramp() {pow(10, (2*min(max((time-tramp)/2u, 0), 1) - 1)/10)}
-Bfp fsp 0 V = vfcm + 0.5*aref*gain_ramp()*sin(2*3.14159265*fin*time)
-Bfn fsn 0 V = vfcm - 0.5*aref*gain_ramp()*sin(2*3.14159265*fin*time)
+* The tone sits at the trip level (aref, the tap amplitude at tt) or
+* 0.5 dB above it, at the filter output level or 50 mV below it.
+.param aref=0.0184 vfcm=0.8 gain=1
+Bfp fsp 0 V = vfcm + 0.5*aref*gain*sin(2*3.14159265*fin*time)
+Bfn fsn 0 V = vfcm - 0.5*aref*gain*sin(2*3.14159265*fin*time)
 Rfp fsp fp 200
 Rfn fsn fn 200
 Cfp fp 0 250f
@@ -58,27 +57,21 @@ Ccmp cmp 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(fp) v(fn) v(dp) v(dn) v(outr) v(outf) v(cmp)
+save v(outr) v(outf)
 
-tran 100p 2.3u 0 50p
-linearize
-let fd = v(fp) - v(fn)
-let rd = v(dp) - v(dn)
-let outr = v(outr)
-let outf = v(outf)
-let cmp = v(cmp)
-wrdata detector_equal.txt fd rd outr outf cmp
+tran 100p 400n 0 50p
+wrdata detector_equal.txt v(outr) v(outf)
 
 alterparam vfcm=0.75
 reset
-tran 100p 2.3u 0 50p
-linearize
-let fd = v(fp) - v(fn)
-let rd = v(dp) - v(dn)
-let outr = v(outr)
-let outf = v(outf)
-let cmp = v(cmp)
-wrdata detector_shift.txt fd rd outr outf cmp
+tran 100p 400n 0 50p
+wrdata detector_shift.txt v(outr) v(outf)
+
+alterparam vfcm=0.8
+alterparam gain=1.0592537
+reset
+tran 100p 400n 0 50p
+wrdata detector_step.txt v(outr) v(outf)
 
 .endc
 .end

@@ -10,10 +10,6 @@ namespace eval detector {}
 # --------------------------------------------------------------------
 # Settings
 # --------------------------------------------------------------------
-set freq       250e6
-set tramp      300e-9
-set db_per_s   2e6
-set window     16e-9
 set step_db    0.5
 set periods    4
 
@@ -22,50 +18,35 @@ set periods    4
 set centre_pct 2.0
 
 # --------------------------------------------------------------------
-# Level bench: trip of one stand-in ramp
+# Level bench: three settled runs
 # --------------------------------------------------------------------
-# The output samples for the step are taken 0.25 dB of ramp either side
-# of the trip, and the step is scaled by the amplitude ratio measured
-# between them.
-proc detector::ramp_trip {file} {
-    global freq tramp db_per_s window step_db
+# Comparator input, filter side less reference side, averaged over the
+# last 100 ns of a run, when the rectified tone has settled.
+proc detector::settled {file} {
     set data [measure::read_wrdata $file]
-    set t    [dict get $data time]
-    set vdd  [tcl::mathfunc::max {*}[dict get $data cmp]]
-    if {$vdd < 0.9} { error "$file: cmp never went high" }
-
-    set t_trip [measure::cross $t [dict get $data cmp] [expr {$vdd/2}] fall $tramp]
-    set half   [expr {$step_db / 2 / $db_per_s}]
-    if {$t_trip - $half - $window < $tramp || $t_trip + $half + $window > [lindex $t end]} {
-        error "$file: trip at [format %.3g $t_trip] s is too near the end of the ramp"
+    set t [measure::column $data time]
+    set t1 [lindex $t end]
+    set t0 [expr {$t1 - 100e-9}]
+    if {$t0 < 250e-9} {
+        error "detector: $file ends at [format %.3g $t1] s, before the tone settles"
     }
-
-    set t0 [expr {$t_trip - $window/2}]
-    set t1 [expr {$t_trip + $window/2}]
-    set filter    [measure::tone $t [dict get $data fd] $freq $t0 $t1]
-    set reference [measure::tone $t [dict get $data rd] $freq $t0 $t1]
-    set trip_db   [expr {20*log10($filter/$reference)}]
-
-    set lo [expr {$t_trip - $half}]
-    set hi [expr {$t_trip + $half}]
-    set out_lo  [measure::mean $t [dict get $data outf] [expr {$lo - $window/2}] [expr {$lo + $window/2}]]
-    set out_hi  [measure::mean $t [dict get $data outf] [expr {$hi - $window/2}] [expr {$hi + $window/2}]]
-    set amp_lo  [measure::tone $t [dict get $data fd] $freq [expr {$lo - $window/2}] [expr {$lo + $window/2}]]
-    set amp_hi  [measure::tone $t [dict get $data fd] $freq [expr {$hi - $window/2}] [expr {$hi + $window/2}]]
-    set span_db [expr {20*log10($amp_hi/$amp_lo)}]
-    if {$span_db <= 0} { error "$file: filter tone did not rise across the trip" }
-    set step_mv [expr {1e3 * ($out_hi - $out_lo) * $step_db / $span_db}]
-
-    return [list $trip_db $step_mv]
+    return [expr {[measure::mean $t [measure::column $data v(outf)] $t0 $t1] -
+                  [measure::mean $t [measure::column $data v(outr)] $t0 $t1]}]
 }
 
+# A 50 mV lower filter level moves the comparator input as a change of tone
+# level would; the 0.5 dB step gives the scale, so the shift reads in dB of
+# trip.
 proc detector::level {} {
-    lassign [ramp_trip detector_equal.txt] trip_equal step_equal
-    lassign [ramp_trip detector_shift.txt] trip_shift step_shift
-
-    measure::figure trip_db       $trip_equal
-    measure::figure trip_shift_db [expr {$trip_shift - $trip_equal}]
-    measure::figure gain_step_mv  $step_equal
+    global step_db
+    set equal [settled detector_equal.txt]
+    set shift [settled detector_shift.txt]
+    set step [expr {[settled detector_step.txt] - $equal}]
+    if {$step == 0} {
+        error "detector: a 0.5 dB step does not move the comparator input"
+    }
+    measure::figure gain_step_mv  [expr {1e3 * $step}]
+    measure::figure trip_shift_db [expr {-($shift - $equal) * $step_db / $step}]
 }
 
 # --------------------------------------------------------------------

@@ -25,42 +25,55 @@ proc near {text name expected tolerance} {
 # Level bench
 # -----------------------------------------------------------------------------
 
-# A reference tone of 24 mV against a filter tone ramped by 2 dB/us from
-# -2 dB at 300 ns. cmp falls where the filter tone reaches trip_db, and the
-# rectified output rises by slope V a dB.
-proc write_ramp {file trip_db slope} {
+# A run that settles from 0 V to its final comparator inputs within 200 ns
+proc write_settled {file outr outf {stop 400e-9}} {
     set channel [open $file w]
-    puts $channel " time fd rd outr outf cmp"
-    set omega [expr {2 * acos(-1) * 250e6}]
-    for {set i 0} {$i <= 46000} {incr i} {
+    puts $channel " time v(outr) v(outf)"
+    for {set i 0} {$i <= round($stop / 50e-12)} {incr i} {
         set t [expr {$i * 50e-12}]
-        set gain_db [expr {-2.0 + 2e6 * max(0.0, min($t - 300e-9, 2e-6))}]
-        set filter [expr {0.024 * pow(10, $gain_db / 20)}]
-        set cmp [expr {$gain_db < $trip_db ? 1.2 : 0.0}]
-        puts $channel " $t [expr {$filter * sin($omega * $t)}] [expr {0.024 * sin($omega * $t)}] 0.5 [expr {0.5 + $slope * $gain_db}] $cmp"
+        set share [expr {min(1.0, $t / 200e-9)}]
+        puts $channel " $t [expr {$share * $outr}] [expr {$share * $outf}]"
     }
     close $channel
 }
 
-test level-known {trip at +0.3 dB, shift of +0.4 dB, 4 mV a dB} -body {
-    set folder [makeDirectory level_known]
-    write_ramp [file join $folder detector_equal.txt] 0.3 4e-3
-    write_ramp [file join $folder detector_shift.txt] 0.7 4e-3
+proc level_case {name equal shift step} {
+    set folder [makeDirectory $name]
+    write_settled [file join $folder detector_equal.txt] 0.5 [expr {0.5 + $equal}]
+    write_settled [file join $folder detector_shift.txt] 0.5 [expr {0.5 + $shift}]
+    write_settled [file join $folder detector_step.txt] 0.5 [expr {0.5 + $step}]
     set text [run_post $folder level]
-    list [figure $text trip_db] [figure $text trip_shift_db] [figure $text gain_step_mv]
-} -result {0.30 0.40 2.00}
+    list [figure $text gain_step_mv] [figure $text trip_shift_db]
+}
 
-test level-shift-sign {a trip moved down gives a negative shift} -body {
-    set folder [makeDirectory level_down]
-    write_ramp [file join $folder detector_equal.txt] 0.7 -8e-3
-    write_ramp [file join $folder detector_shift.txt] 0.3 -8e-3
-    set text [run_post $folder level]
-    list [figure $text trip_db] [figure $text trip_shift_db] [figure $text gain_step_mv]
-} -result {0.70 -0.40 -4.00}
+test level-known {2 mV a half dB, a level shift worth 0.4 dB of tone lowers the trip} -body {
+    level_case level_known 0.001 0.0026 0.003
+} -result {2.00 -0.40}
 
-test level-missing {a missing shifted run fails} -body {
+test level-falling {a rectifier that falls with the tone reads the same shift} -body {
+    level_case level_falling -0.001 -0.0026 -0.003
+} -result {-2.00 -0.40}
+
+test level-raised {a level shift against the tone raises the trip} -body {
+    level_case level_raised 0.001 -0.0006 0.003
+} -result {2.00 0.40}
+
+test level-flat {a step that does not move the comparator input fails} -body {
+    level_case level_flat 0.001 0.002 0.001
+} -returnCodes error -match glob -result {*does not move*}
+
+test level-short {a run that ends before the tone settles fails} -body {
+    set folder [makeDirectory level_short]
+    foreach run {equal shift step} {
+        write_settled [file join $folder detector_$run.txt] 0.5 0.5 300e-9
+    }
+    run_post $folder level
+} -returnCodes error -match glob -result {*before the tone settles*}
+
+test level-missing {a missing step run fails} -body {
     set folder [makeDirectory level_missing]
-    write_ramp [file join $folder detector_equal.txt] 0.3 4e-3
+    write_settled [file join $folder detector_equal.txt] 0.5 0.501
+    write_settled [file join $folder detector_shift.txt] 0.5 0.501
     run_post $folder level
 } -returnCodes error -match glob -result {*no data file*}
 

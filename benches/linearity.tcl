@@ -119,6 +119,69 @@ wrdata tones.txt v(outp) v(outn) v(sp) v(sn)
 }
 
 # -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+# Source gain from the DAC to the output at the corner, dB over frequency
+proc corner_gain {code} {
+    run_deck ac$code [ac_deck ac$code $code]
+    set data [measure::read_wrdata ac$code.txt]
+    set f [measure::column $data frequency]
+    return [list $f [measure::gain_db [measure::column $data real(hs)] [measure::column $data imag(hs)]]]
+}
+
+# One tone test at a code: its figures as a dict, compression_db and
+# output_vppd for one tone, the products of im3_figures for two.
+proc tone_test {name code gain test} {
+    lassign $gain f gain_db
+    set tones [dict get $test tones]
+    set legs {}
+    foreach freq $tones {
+        set small($freq) [expr {pow(10, [measure::value_at $f $gain_db $freq] / 20)}]
+        lappend legs $freq [expr {[dict get $test vppd] / 4 / $small($freq)}]
+    }
+    set t0 [dict get $test settle]
+    set t1 [expr {$t0 + [dict get $test window]}]
+    set text [tone_deck $code $legs $t1 [dict get $test step]]
+    run_deck $name [string map [list tones.txt $name.txt] $text]
+    set data [measure::read_wrdata $name.txt]
+    set t [measure::column $data time]
+    set out [measure::difference $data v(outp) v(outn)]
+    if {[llength $tones] == 1} {
+        set freq [lindex $tones 0]
+        set source [measure::difference $data v(sp) v(sn)]
+        lassign [compression $small($freq) $t $out $source $freq $t0 $t1] loss output
+        return [dict create compression_db $loss output_vppd [expr {2 * $output}]]
+    }
+    return [im3_figures $t $out {*}$tones $t0 $t1]
+}
+
+# Compression and two-tone IM3 over the passband, written as rows of
+# test, frequency (MHz) and figure (dB or dBc) to linearity_sweep.txt
+set sweep_points {
+    compression {20e6 50e6 100e6 150e6 200e6}
+    im3         {30e6 60e6 100e6 140e6 185e6}
+}
+
+proc sweep {code gain} {
+    global sweep_points
+    set channel [open linearity_sweep.txt w]
+    puts $channel "test frequency_mhz figure"
+    foreach freq [dict get $sweep_points compression] {
+        set test [list vppd 0.3 tones [list $freq] settle 150e-9 window 200e-9 step 20p]
+        set figures [tone_test tone_[expr {round($freq / 1e6)}] $code $gain $test]
+        puts $channel "compression [expr {$freq / 1e6}] [dict get $figures compression_db]"
+    }
+    foreach centre [dict get $sweep_points im3] {
+        set test [list vppd 0.15 tones [list [expr {$centre - 5e6}] [expr {$centre + 5e6}]] \
+            settle 150e-9 window 200e-9 step 20p]
+        set figures [tone_test pair_[expr {round($centre / 1e6)}] $code $gain $test]
+        puts $channel "im3 [expr {$centre / 1e6}] [dict get $figures worst_dbc]"
+    }
+    close $channel
+}
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
@@ -129,51 +192,34 @@ proc linearity_main {} {
             error "$bench: $name is not set, run through signoff"
         }
     }
-    if {![dict exists $tests $bench]} {
-        error "usage: tclsh linearity.tcl [join [dict keys $tests] |]"
+    if {![dict exists $tests $bench] && $bench ne "sweep"} {
+        error "usage: tclsh linearity.tcl [join [dict keys $tests] |]|sweep"
     }
-    set test [dict get $tests $bench]
     cd $env(SIGNOFF_DIR)
     spiceinit
 
     # trim at production conditions, then the small-signal gain at the corner
     set code [nearest_code production_cutoff 250e6]
-    run_deck ac$code [ac_deck ac$code $code]
-    set data [measure::read_wrdata ac$code.txt]
-    set f [measure::column $data frequency]
-    set gain [measure::gain_db [measure::column $data real(hs)] [measure::column $data imag(hs)]]
-
-    set tones [dict get $test tones]
-    set legs {}
-    foreach freq $tones {
-        set small($freq) [expr {pow(10, [measure::value_at $f $gain $freq] / 20)}]
-        lappend legs $freq [expr {[dict get $test vppd] / 4 / $small($freq)}]
-    }
-    set t0 [dict get $test settle]
-    set t1 [expr {$t0 + [dict get $test window]}]
-    run_deck tones [tone_deck $code $legs $t1 [dict get $test step]]
-    set data [measure::read_wrdata tones.txt]
-    set t [measure::column $data time]
-    set out [measure::difference $data v(outp) v(outn)]
-    set source [measure::difference $data v(sp) v(sn)]
-
+    set gain [corner_gain $code]
     measure::figure code $code
     measure::figure cutoff_trim_mhz [expr {[production_cutoff $code] / 1e6}]
-    if {[llength $tones] == 1} {
-        set freq [lindex $tones 0]
-        lassign [compression $small($freq) $t $out $source $freq $t0 $t1] loss output
-        measure::figure compression_db $loss
-        measure::figure output_vppd [expr {2 * $output}]
+    if {$bench eq "sweep"} {
+        sweep $code $gain
         return
     }
-    lassign $tones f1 f2
-    set products [im3_figures $t $out $f1 $f2 $t0 $t1]
-    measure::figure im3_dbc [dict get $products worst_dbc]
-    measure::figure im3_lower_dbc [dict get $products lower_dbc]
-    measure::figure im3_upper_dbc [dict get $products upper_dbc]
-    measure::figure beat_dbc [dict get $products beat_dbc]
-    measure::figure tone1_vppd [expr {2 * [dict get $products tone1]}]
-    measure::figure tone2_vppd [expr {2 * [dict get $products tone2]}]
+
+    set figures [tone_test tones $code $gain [dict get $tests $bench]]
+    if {[dict exists $figures compression_db]} {
+        measure::figure compression_db [dict get $figures compression_db]
+        measure::figure output_vppd [dict get $figures output_vppd]
+        return
+    }
+    measure::figure im3_dbc [dict get $figures worst_dbc]
+    measure::figure im3_lower_dbc [dict get $figures lower_dbc]
+    measure::figure im3_upper_dbc [dict get $figures upper_dbc]
+    measure::figure beat_dbc [dict get $figures beat_dbc]
+    measure::figure tone1_vppd [expr {2 * [dict get $figures tone1]}]
+    measure::figure tone2_vppd [expr {2 * [dict get $figures tone2]}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

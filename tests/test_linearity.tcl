@@ -150,4 +150,21 @@ test tones-table {every test names a window of whole periods of its tones and pr
     set misses
 } -result {}
 
+test sweep-table {every sweep point has a window of whole periods} -body {
+    set misses {}
+    foreach freq [dict get $sweep_points compression] {
+        if {abs(200e-9 * $freq - round(200e-9 * $freq)) > 1e-6} {
+            lappend misses $freq
+        }
+    }
+    foreach centre [dict get $sweep_points im3] {
+        foreach freq [list [expr {$centre - 5e6}] [expr {$centre + 5e6}] [expr {$centre - 15e6}] [expr {$centre + 15e6}] 10e6] {
+            if {abs(200e-9 * $freq - round(200e-9 * $freq)) > 1e-6} {
+                lappend misses $freq
+            }
+        }
+    }
+    set misses
+} -result {}
+
 cleanupTests

@@ -155,10 +155,10 @@ flow:
 # comes last, because it rewrites the GDS that the runs read.
 PLOTS := build/plots
 
-.PHONY: plots plot-trim plot-wake plot-response
+.PHONY: plots plot-trim plot-wake plot-response plot-linearity
 .NOTPARALLEL: plots
 
-plots: plot-trim plot-wake plot-response layout-picture
+plots: plot-trim plot-wake plot-response plot-linearity layout-picture
 
 plot-trim: cosim extracted
 	rm -rf $(PLOTS)/chain
@@ -174,6 +174,11 @@ plot-response: cosim model extracted
 	rm -rf $(PLOTS)/model
 	$(SIGNOFF) sim signoff/maulband.toml model --corner tt --out $(PLOTS)/model
 	$(TCLSH) doc/plots.tcl response $(PLOTS)/model
+
+plot-linearity: extracted
+	rm -rf $(PLOTS)/linearity
+	$(SIGNOFF) sim benches/plots/maulband.toml linearity_sweep --corner tt --out $(PLOTS)/linearity
+	$(TCLSH) doc/plots.tcl linearity $(PLOTS)/linearity
 
 # -----------------------------------------------------------------------------
 # Crossing corners, outside CI

@@ -264,16 +264,70 @@ proc plots::response {run png} {
     draw [file join $plots_doc response.gp] $settings $png
 }
 
+# Rows of test, frequency and figure from linearity_sweep.txt, split by test
+# and checked for rising frequency.
+proc plots::read_sweep {file} {
+    if {![file readable $file]} {
+        error "plots: no sweep file $file"
+    }
+    set channel [open $file r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[string trim [lindex $lines 0]] ne "test frequency_mhz figure"} {
+        error "plots: $file does not start with the header test frequency_mhz figure"
+    }
+    set result [dict create compression {} im3 {}]
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields test frequency figure
+        if {[llength $fields] != 3 || ![dict exists $result $test]} {
+            error "plots: $file has a garbled line '$line'"
+        }
+        foreach value [list $frequency $figure] {
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                error "plots: $file has a garbled line '$line'"
+            }
+        }
+        set points [dict get $result $test]
+        if {[llength $points] > 0 && $frequency <= [lindex $points end-1]} {
+            error "plots: $file has $test at $frequency MHz after [lindex $points end-1] MHz, not rising"
+        }
+        dict lappend result $test $frequency $figure
+    }
+    dict for {test points} $result {
+        if {[llength $points] == 0} {
+            error "plots: $file has no $test point"
+        }
+    }
+    return $result
+}
+
+proc plots::linearity {run png} {
+    global plots_doc plots_root
+    set file [find_file $run linearity_sweep.txt]
+    set corner [corner_of $file]
+    set settings {}
+    dict for {test points} [read_sweep $file] {
+        set dat [file join $plots_root build plots linearity_$test.dat]
+        write_columns $dat "frequency_mhz $test" [list \
+            [dict keys $points] [dict values $points]]
+        dict set settings $test $dat
+    }
+    dict set settings caption "linearity sweep at $corner, trimmed code"
+    dict set settings source "transistors, [netlist_sources $run]"
+    draw [file join $plots_doc linearity.gp] $settings $png
+}
+
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
 proc plots::main {arguments} {
     global plots_doc
-    set figures {trim trim_search.png wake wake.png response response_codes.png}
+    set figures {trim trim_search.png wake wake.png response response_codes.png linearity linearity.png}
     lassign $arguments kind run png
     if {[llength $arguments] ni {2 3} || ![dict exists $figures $kind]} {
-        error "usage: tclsh doc/plots.tcl trim|wake|response RUN_FOLDER \[PNG\]"
+        error "usage: tclsh doc/plots.tcl trim|wake|response|linearity RUN_FOLDER \[PNG\]"
     }
     if {$png eq ""} {
         set png [file join $plots_doc [dict get $figures $kind]]

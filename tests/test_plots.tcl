@@ -118,4 +118,28 @@ test response-falling {frequencies out of order fail} -body {
     plots::read_response [file join $cases plots_response_falling.txt]
 } -returnCodes error -match glob -result {*not rising*}
 
+# -----------------------------------------------------------------------------
+# Linearity sweep
+# -----------------------------------------------------------------------------
+
+test sweep-known {both tests of the run, in frequency order} -body {
+    plots::read_sweep [plots::find_file $run linearity_sweep.txt]
+} -result {compression {20 0.02 200 0.85} im3 {30 -70.5 185 -32.25}}
+
+test sweep-nan {a nan figure fails} -body {
+    plots::read_sweep [file join $cases plots_sweep_nan.txt]
+} -returnCodes error -match glob -result {*garbled line 'compression 200 nan'*}
+
+test sweep-falling {frequencies out of order fail} -body {
+    plots::read_sweep [file join $cases plots_sweep_falling.txt]
+} -returnCodes error -match glob -result {*not rising*}
+
+test sweep-no-test {a sweep without its IM3 points fails} -body {
+    plots::read_sweep [file join $cases plots_sweep_no_im3.txt]
+} -returnCodes error -match glob -result {*no im3 point*}
+
+test sweep-missing {a missing sweep file fails} -body {
+    plots::read_sweep [file join $cases plots_sweep_none.txt]
+} -returnCodes error -match glob -result {*no sweep file*}
+
 cleanupTests

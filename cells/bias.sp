@@ -11,31 +11,32 @@
 * w=1u unit defines vbn. A 10 um finger of this kit carries about 1.7 times
 * more current per um at the same gate voltage (tt).
 *
-* Every drain of the core is held against vdd. XM30 and XM31 give XM3 and XM4
-* the same small Vds. XM33 holds the drain of XM2 at its own Vgs through the
-* cascode XM32, because a plain NMOS cascode left 0.45% of supply dependence.
-* The width of XM33 sets that drain voltage and with it the temperature
-* coefficient of the core, so it is not free for headroom alone.
-XM1   core_n       core_n       vss          vss  sg13_lv_nmos w=4u   l=0.5u ng=4   ; 4 units, 10 uA
-XM2   core_d       core_n       core_r       vss  sg13_lv_nmos w=32u  l=0.5u ng=32  ; K = 8, 81 mV across XR1
-XR1   core_r       vss          vss               rppd         w=0.5u l=15.7u b=0    ; 8.1 kohm for 10 uA at tt
-XM3   mirror_out   core_p       vdd          vdd  sg13_lv_pmos w=16u  l=0.5u ng=2   ; 4 units
-XM4   mirror_in    core_p       vdd          vdd  sg13_lv_pmos w=16u  l=0.5u ng=2   ; matched to XM3
-XM30  core_n       cascode_p    mirror_out   vdd  sg13_lv_pmos w=16u  l=0.5u ng=2   ; matched to XM31
-XM31  core_p       cascode_p    mirror_in    vdd  sg13_lv_pmos w=16u  l=0.5u ng=2   ; same density as XM4, Vsg tracks
-XM5   core_p       en           core_switch  vss  sg13_lv_nmos w=4u   l=0.13u       ; short, 9 nA off at ff_hot
-XM32  core_switch  core_gate    core_d       vss  sg13_lv_nmos w=16u  l=0.5u ng=2   ; wide, low Vgs for ss_cold headroom
-XM33  core_gate    core_d       vss          vss  sg13_lv_nmos w=3u   l=0.5u ng=3   ; 0.46 unit density, core_d about 55 mV below core_n
-XM34  core_gate    core_p       vdd          vdd  sg13_lv_pmos w=8u   l=1u          ; long, its current moves 2% at most over supply
-
-* -----------------------------------------------------------------------------
-* PMOS cascode bias
-* -----------------------------------------------------------------------------
-* XM37 puts about 0.15 V (tt) across XM3, XM4 and XM14. More would push XM31
-* into triode at ff_hot, where Vsg of XM4 is only 0.35 V.
-XM35  cascode_tail core_n       vss          vss  sg13_lv_nmos w=2u   l=0.5u ng=2   ; 2 units
-XM36  cascode_p    core_gate    cascode_tail vss  sg13_lv_nmos w=1u   l=0.13u       ; short, low leakage in power-down
-XM37  cascode_p    cascode_p    vdd          vdd  sg13_lv_pmos w=2u   l=1.6u        ; Vsg 0.15 V above the cascodes
+* XM4 is a plain diode, so XM3, XM4 and XM14 all sit at Vds = Vsg4. A cascoded
+* diode needs Vsg4 to cover the saturation voltages of XM4 and of its cascode,
+* and at ff_hot it fell 20 mV short.
+* XM37 senses the drain of XM3 and drives the cascode line until that drain
+* sits at the Vsg of XM37, a copy of XM4 at the same density. An L = 0.5 um
+* PMOS moves 19% per volt of Vds, so the drains must match at every corner to
+* keep the temperature behaviour of the core.
+*
+* XM33 holds the drain of XM2 at its own Vgs through the cascode XM32, because
+* a plain NMOS cascode left 0.45% of supply dependence. The Vds of XM2 falls
+* from 0.40 V (ss_cold) to 0.20 V (ff_hot), and its DIBL sets the temperature
+* coefficient of the core, so XM33 is not free for headroom alone.
+XM1   core_n       core_n       vss          vss         sg13_lv_nmos w=4u    l=0.5u ng=4   ; 4 units, 10 uA
+XM2   core_d       core_n       core_r       vss         sg13_lv_nmos w=32u   l=0.5u ng=32  ; K = 8, 85 mV across XR1
+XR1   core_r       vss          vss                      rppd         w=0.5u  l=16.23u b=0   ; 8.4 kohm for 10 uA at tt
+XM3   mirror_out   core_p       vdd          vdd         sg13_lv_pmos w=32u   l=0.5u ng=4   ; 4 units, Vsg 0.46 V at ss_cold leaves 56 mV on XM32
+XM4   core_p       core_p       vdd          vdd         sg13_lv_pmos w=32u   l=0.5u ng=4   ; matched to XM3
+XM30  core_n       cascode_p    mirror_out   mirror_out  sg13_lv_pmos w=64u   l=0.5u ng=8   ; own well, Vsg 0.44 V at ss_cold leaves 86 mV on XM35
+XM37  cascode_p    mirror_out   vdd          vdd         sg13_lv_pmos w=16u   l=0.5u ng=2   ; density of XM4 at 5.4 uA, drains match within 11 mV
+XM35  cascode_tail core_n       vss          vss         sg13_lv_nmos w=2u    l=0.5u ng=2   ; 2 units, 5.4 uA
+XM36  cascode_p    en           cascode_tail vss         sg13_lv_nmos w=1u    l=0.13u       ; switch, short for low leakage, 15 mV drop
+XM32  core_p       core_gate    core_mid     vss         sg13_lv_nmos w=16u   l=0.5u ng=2   ; wide, Vgs 0.40 V at ss_cold
+XM46  core_mid     en           core_d       vss         sg13_lv_nmos w=8u    l=0.13u       ; switch, 11 mV at ss_cold, 7.5 nA off at ff_hot
+XM5   core_p       en           core_switch  vss         sg13_lv_nmos w=4u    l=0.13u       ; start-up path only, off in power-down
+XM33  core_gate    core_d       vss          vss         sg13_lv_nmos w=0.42u l=0.3u        ; 1.4 uA, puts 193 mV on XM2 at ff_hot
+XM34  core_gate    core_p       vdd          vdd         sg13_lv_pmos w=12u   l=2u   ng=2   ; long, 1.4 uA, moves 1.4% from 1.08 to 1.32 V (tt)
 
 * -----------------------------------------------------------------------------
 * Start-up
@@ -64,23 +65,27 @@ XM13  vbp          en           vdd          vdd  sg13_lv_pmos w=2u   l=0.13u   
 * -----------------------------------------------------------------------------
 * vbn output
 * -----------------------------------------------------------------------------
-XM14  vbn_mirror   core_p       vdd          vdd  sg13_lv_pmos w=64u  l=0.5u ng=8   ; 16 units, 40 uA
-XM42  vbn          cascode_p    vbn_mirror   vdd  sg13_lv_pmos w=64u  l=0.5u ng=8   ; matched to XM30
-XM15  vbn          vbn          vss          vss  sg13_lv_nmos w=16u  l=0.5u ng=16  ; 0.6 mS against 5.4 pF of load
+XM14  vbn_mirror   core_p       vdd          vdd         sg13_lv_pmos w=128u  l=0.5u ng=16  ; 16 units, 40 uA
+XM42  vbn          cascode_p    vbn_mirror   vbn_mirror  sg13_lv_pmos w=128u  l=0.5u ng=16  ; own well, twice the density of XM30, 230 mV at ss_cold
+XM15  vbn          vbn          vss          vss         sg13_lv_nmos w=16u   l=0.5u ng=16  ; 0.65 mS against 5.4 pF of load
 
 * -----------------------------------------------------------------------------
 * vbp output
 * -----------------------------------------------------------------------------
-* XM44 regulates the drain of XM16 like XM33 in the core. XM17 is placed above
-* the cascode because vbp sits at vdd in power-down, and a 0.5 um cascode there
-* leaked 85 nA at ff_hot. At ss_cold and 1.08 V its drop leaves XM43 in triode,
-* and the loop of XM44 still holds vbp_tail.
-XM16  vbp_tail     core_n       vss          vss  sg13_lv_nmos w=21u  l=0.5u ng=21  ; 21 units, 50 uA at 0.29 V
-XM43  vbp_switch   vbp_gate     vbp_tail     vss  sg13_lv_nmos w=20u  l=0.5u ng=2   ; wide, low Vgs for ss_cold headroom
-XM17  vbp          en           vbp_switch   vss  sg13_lv_nmos w=4u   l=0.13u       ; 0.2 V drop at 50 uA
-XM44  vbp_gate     vbp_tail     vss          vss  sg13_lv_nmos w=3u   l=0.5u ng=3   ; matched to XM33
-XM45  vbp_gate     core_p       vdd          vdd  sg13_lv_pmos w=8u   l=1u          ; matched to XM34
-XM18  vbp          vbp          vdd          vdd  sg13_lv_pmos w=80u  l=0.5u ng=20  ; 20 units, 0.8 mS against 7.4 pF
+* XM44 regulates the drain of XM16 like XM33 in the core. XM17 sits below the
+* cascode, where its gate has 0.7 V of drive at ss_cold. A wide cascode on vbp
+* leaks about 80 nA at ff_hot in power-down, so XM17 blocks that path too.
+*
+* XCB ties vbp to vdd above the bandwidth of XM18. The gate-drain capacitance
+* of the section current sources pulls vbp towards quiet nodes, and the output
+* common mode moves almost one to one with the error of vbp at 100 MHz.
+XM16  vbp_tail     core_n       vss          vss  sg13_lv_nmos w=21u  l=0.5u ng=21  ; 21 units, 51 uA at 0.30 V
+XM17  vbp_switch   en           vbp_tail     vss  sg13_lv_nmos w=8u   l=0.13u       ; switch, 19 mV at ss_cold
+XM43  vbp          vbp_gate     vbp_switch   vss  sg13_lv_nmos w=20u  l=0.5u ng=2   ; wide, Vgs 0.44 V at ss_cold leaves 92 mV on it
+XM44  vbp_gate     vbp_tail     vss          vss  sg13_lv_nmos w=1.65u l=0.5u       ; 1.8 uA, puts 223 mV on XM16 at ff_hot
+XM45  vbp_gate     core_p       vdd          vdd  sg13_lv_pmos w=16u  l=2u   ng=2   ; long, as XM34
+XM18  vbp          vbp          vdd          vdd  sg13_lv_pmos w=80u  l=0.5u ng=20  ; 20 units, 0.86 mS against 7.4 pF
+XCB   vbp          vdd                            cap_cmim     w=44.7u l=44.7u      ; 3 pF, 2.7 dB less vbp error at 100 MHz
 
 * -----------------------------------------------------------------------------
 * vbn slew boost
@@ -88,7 +93,7 @@ XM18  vbp          vbp          vdd          vdd  sg13_lv_pmos w=80u  l=0.5u ng=
 * The follower XM22 charges the vbn load until the replica XM20 carries more
 * than the core copy XM19, which is at half of the final current. The diode
 * XM15 settles the rest, and XM22 is off at the operating point.
-XM19  boost_n      core_p       vdd          vdd  sg13_lv_pmos w=4u   l=0.5u        ; 1 unit
+XM19  boost_n      core_p       vdd          vdd  sg13_lv_pmos w=8u   l=0.5u        ; 1 unit
 XM20  boost_n      vbn          vss          vss  sg13_lv_nmos w=2u   l=0.5u ng=2   ; 2 units, trips at 50%
 XM21  boost_n      enb          vss          vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum, holds a node
 XM22  vdd          boost_n      vbn          vss  sg13_lv_nmos w=4u   l=0.13u       ; 0.5 mA peak
@@ -102,7 +107,7 @@ XM23  boost_p      core_n       boost_p_tail vss  sg13_lv_nmos w=1u   l=0.5u    
 XM24  boost_p_tail en           vss          vss  sg13_lv_nmos w=0.5u l=0.13u       ; stacks XM23 in power-down
 XM25  boost_p      vbp          vdd          vdd  sg13_lv_pmos w=6u   l=0.5u        ; 1.5 units, trips at 67%
 XM26  boost_p      en           vdd          vdd  sg13_lv_pmos w=0.5u l=0.13u       ; minimum, holds a node
-XM27  vss          boost_p      vbp          vbp  sg13_lv_pmos w=8u   l=0.3u        ; 0.2 mA peak, low leakage
+XM27  vss          boost_p      vbp          vbp  sg13_lv_pmos w=12u  l=0.3u        ; 0.44 mA peak, also charges XCB
 
 * -----------------------------------------------------------------------------
 * enb driver
@@ -122,5 +127,6 @@ Cw6   enb          vss  10f                                                     
 Cw7   cascode_p    vss  5f                                                      ; wire estimate
 Cw8   core_gate    vss  2f                                                      ; wire estimate
 Cw9   vbp_gate     vss  2f                                                      ; wire estimate
+Cw10  mirror_out   vss  2f                                                      ; wire estimate
 
 .ends

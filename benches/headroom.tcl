@@ -11,9 +11,11 @@ source [file join $here chain.tcl]
 # -----------------------------------------------------------------------------
 
 # Blocks judged in each mode. The code driver is logic and is not judged.
+# The detector works only on the tester, so test mode is judged at 27 C and
+# 1.2 V on the corner's process and passives, as the trim runs.
 set modes {
-    normal {test 0 blocks {bias ssf_n ssf_p buffer}}
-    test   {test 1 blocks {rectifier comparator}}
+    normal {test 0 production 0 blocks {bias ssf_n ssf_p buffer}}
+    test   {test 1 production 1 blocks {rectifier comparator}}
 }
 
 # A device whose gate sits on one of these nets of its own cell is a switch.
@@ -123,7 +125,7 @@ proc excused {block name nets} {
 proc op_deck {mode devices} {
     global modes
     set test [dict get $modes $mode test]
-    set lines "[deck_head "headroom: operating point, $mode mode, code 8"]
+    set lines "[deck_head "headroom: operating point, $mode mode, code 8" [dict get $modes $mode production]]
 Vsp    sp 0 0.8
 Vsn    sn 0 0.8
 Ven    en_s   0 {vdd}

@@ -18,8 +18,8 @@ XMH  hdr   testb vdd vdd sg13_lv_pmos w=30u l=0.3u ng=3  ; 40 mV drop at 270 uA,
 * --------------------------------------------------------------------
 * Gate bias and input coupling
 * --------------------------------------------------------------------
-XRGT hdr gb vss rppd w=0.5u l=80u b=0                   ; 41 k, gates near 0.6 vdd
-XRGB gb  vss vss rppd w=0.5u l=120u b=0                 ; 61 k
+XRGT hdr gb vss rppd w=0.5u l=80u b=0                   ; 41 k, gates near 0.65 vdd
+XRGB gb  vss vss rppd w=0.5u l=150u b=0                 ; 77 k, tails keep 50 mV at ss and 27 C
 XCG  gb  vss cap_cmim w=14u l=14u                       ; 0.3 pF, AC ground for the gate bias resistors
 XC1P inp g1p cap_cmim w=12u l=12u                       ; 216 fF, 0.78 of the input at the stage 1 gates
 XC1N inn g1n cap_cmim w=12u l=12u                       ; 216 fF

@@ -216,7 +216,7 @@ XCIC   in_cm          vss            cap_cmim w=18.2u l=18.2u                   
 XM11   replica_drain  vbp            vdd            vdd            sg13_lv_pmos w=24u l=0.5u ng=6   ; 6 units, 15.7 uA
 XM12   replica_drain  in_cm          replica_source vss            sg13_lv_nmos w=1u l=0.5u         ; one M1 finger at the density of M1, puts XM13 near the output level
 XM13   replica_source bias4          vss            vss            sg13_lv_nmos w=6u l=0.5u ng=6    ; 6 units, the drain at 0.25 V as XM4 at 0.29 V
-XM14   vdd            replica_drain  bias4          vss            sg13_lv_nmos w=20u l=1u ng=2     ; follower, 0.24 V of headroom for XM12, wide for XM11 at ss_cold
+XM14   vdd2           replica_drain  bias4          vss            sg13_lv_nmos w=20u l=1u ng=2     ; follower behind the header, 0.24 V of headroom for XM12, wide for XM11 at ss_cold
 XM15   bias4          vbn            vss            vss            sg13_lv_nmos w=2u l=0.5u ng=2    ; 2 units, 5 uA for XM14
 XM16   bias4          enb            vss            vss            sg13_lv_nmos w=0.5u l=0.13u      ; minimum, holds a node
 XCDR   replica_drain  vss            cap_cmim w=11.49u l=11.49u                                     ; 200 fF, dominant pole of the bias4 loop

@@ -11,7 +11,7 @@
 * each array (device and cross-coupling capacitors) must scale with the code
 * as the units do.
 
-* C1, 15 fixed units; node X stands in for the sixteenth
+* C1, 15 fixed units; node X stands in for most of the sixteenth
 .subckt ssf_n_array_c1 top bot s0 s1 s2 s3 vss wu=8u wsw=1u
 XCF1  top bot cap_cmim w={wu} l={wu}   ; unit, square, size set by the instance
 XCF2  top bot cap_cmim w={wu} l={wu}
@@ -58,10 +58,9 @@ XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
 
 .ends ssf_n_array_c1
 
-* C2, 2 fixed units; the output node's own capacitance stands in for the rest
+* C2, no fixed units; the output node's own capacitance stands in for them,
+* so that C2 with it scales with the code as C1 does and Q holds over the codes
 .subckt ssf_n_array_c2 top bot s0 s1 s2 s3 vss wu=8u wsw=1u
-XCF1  top bot cap_cmim w={wu} l={wu}   ; unit, square, size set by the instance
-XCF2  top bot cap_cmim w={wu} l={wu}
 
 * bit 0
 XC0A  top b0 cap_cmim w={wu} l={wu}
@@ -92,8 +91,8 @@ XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
 
 .ends ssf_n_array_c2
 
-* CZ, 28 fixed units; the cross-coupling capacitors of M3 and M4 take
-* about twelve units away
+* CZ, 28 fixed units; the cross-coupling capacitors of M3 and M4 take about
+* twelve units away
 .subckt ssf_n_array_cz top bot s0 s1 s2 s3 vss wu=8u wsw=1u
 XCF1  top bot cap_cmim w={wu} l={wu}   ; unit, square, size set by the instance
 XCF2  top bot cap_cmim w={wu} l={wu}
@@ -159,78 +158,65 @@ XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
 .subckt ssf_n inp inn outp outn s0 s1 s2 s3 vbn vbp enb vdd vss
 
 * followers M1 behind a gate level shift
-XM1P   xp             gate1p         outp           vss            sg13_lv_nmos w=16u l=0.5u ng=16  ; gm1 2.1 mS at 259 uA, 1 um fingers as the replica XM12
-XM1N   xn             gate1n         outn           vss            sg13_lv_nmos w=16u l=0.5u ng=16  ; matched to XM1P
-XCSP   inp            gate1p         cap_cmim w=17.98u l=17.98u                                     ; 488 fF, 0.80 of vin - vo reaches the gate with XCBP and Cgs
-XCSN   inn            gate1n         cap_cmim w=17.98u l=17.98u                                     ; matched to XCSP
-XCBP   gate1p         outp           cap_cmim w=5.72u l=5.72u                                       ; 50 fF, divider with XCSP, its share of the drive moves to M3
+XM1P   xp             gate1p         outp           vss            sg13_lv_nmos w=24u l=0.5u ng=24  ; gm1 2.5 mS at 261 uA, gm/Id 9.4, 1 um fingers
+XM1N   xn             gate1n         outn           vss            sg13_lv_nmos w=24u l=0.5u ng=24  ; matched to XM1P
+XCSP   inp            gate1p         cap_cmim w=31.58u l=31.58u                                     ; 1.5 pF, 0.91 of vin - vo reaches the gate with XCBP and Cgs
+XCSN   inn            gate1n         cap_cmim w=31.58u l=31.58u                                     ; matched to XCSP
+XCBP   gate1p         outp           cap_cmim w=5.72u l=5.72u                                       ; 50 fF, divider with XCSP, the share it takes moves to M3
 XCBN   gate1n         outn           cap_cmim w=5.72u l=5.72u                                       ; matched to XCBP
-XRSAP  inp            tap1p          vss            rppd w=0.5u l=32.7u b=0                         ; 17 kohm, 2.5 uA from XM5P lifts the gate 42 mV
-XRSAN  inn            tap1n          vss            rppd w=0.5u l=32.7u b=0                         ; matched to XRSAP
-XRSBP  tap1p          gate1p         vss            rppd w=0.5u l=103.8u b=0                        ; 54 kohm, 42 ns with the gate capacitance, as the M3 drive
-XRSBN  tap1n          gate1n         vss            rppd w=0.5u l=103.8u b=0                        ; matched to XRSBP
-XM5P   tap1p          vbp            vdd            vdd            sg13_lv_pmos w=4u l=0.5u         ; 1 unit, its drain swings with the input and stays 0.15 V clear
-XM5N   tap1n          vbp            vdd            vdd            sg13_lv_pmos w=4u l=0.5u         ; matched to XM5P
+XRSAP  inp            tap1p          vss            rppd w=0.5u l=24.2u b=0                         ; 12.6 kohm, 1.7 uA from XM5P lifts the gate 21 mV
+XRSAN  inn            tap1n          vss            rppd w=0.5u l=24.2u b=0                         ; matched to XRSAP
+XRSBP  tap1p          gate1p         vss            rppd w=0.5u l=2.7u b=0                          ; 1.4 kohm, 14 kohm in all, 21 ns with the gate capacitance
+XRSBN  tap1n          gate1n         vss            rppd w=0.5u l=2.7u b=0                          ; matched to XRSBP
+XM5P   tap1p          vbp            vdd            vdd            sg13_lv_pmos w=8u l=2u ng=1      ; 1.7 uA, long and wide for matching, its drain 0.38 V below vdd
+XM5N   tap1n          vbp            vdd            vdd            sg13_lv_pmos w=8u l=2u ng=1      ; matched to XM5P
 
 * node X sources M3, driven from the own input and the opposite output
-XM3P   xp             gate3p         vdd2           vdd            sg13_lv_pmos w=65u l=0.13u ng=26 ; gm3 3.6 mS at 259 uA, 26 fingers of 2.5 um as the replica XM6
-XM3N   xn             gate3n         vdd2           vdd            sg13_lv_pmos w=65u l=0.13u ng=26 ; matched to XM3P
-XCAP   inp            gate3p         cap_cmim w=11.2u l=11.2u                                       ; 190 fF, with XCCP gives the gate 0.40 of vin - vo
-XCAN   inn            gate3n         cap_cmim w=11.2u l=11.2u                                       ; matched to XCAP
-XCCP   outn           gate3p         cap_cmim w=11.2u l=11.2u                                       ; matched to XCAP
-XCCN   outp           gate3n         cap_cmim w=11.2u l=11.2u                                       ; matched to XCAP
-XR3P   bias3          gate3p         vss            rppd w=0.5u l=173.1u b=0                        ; 90 kohm, 43 ns with the gate capacitance, as the level shift
-XR3N   bias3          gate3n         vss            rppd w=0.5u l=173.1u b=0                        ; matched to XR3P
+XM3P   xp             gate3p         vdd2           vdd            sg13_lv_pmos w=195u l=0.13u ng=26; gm3 5.1 mS at 261 uA, 26 fingers of 7.5 um as the replica XM6
+XM3N   xn             gate3n         vdd2           vdd            sg13_lv_pmos w=195u l=0.13u ng=26; matched to XM3P
+XCAP   inp            gate3p         cap_cmim w=13.11u l=13.11u                                     ; 260 fF, with XCCP gives the gate 0.34 of vin - vo
+XCAN   inn            gate3n         cap_cmim w=13.11u l=13.11u                                     ; matched to XCAP
+XCCP   outn           gate3p         cap_cmim w=13.11u l=13.11u                                     ; matched to XCAP
+XCCN   outp           gate3n         cap_cmim w=13.11u l=13.11u                                     ; matched to XCAP
+XR3P   bias3          gate3p         vss            rppd w=0.5u l=53.8u b=0                         ; 28 kohm, 15 ns with the gate capacitance
+XR3N   bias3          gate3n         vss            rppd w=0.5u l=53.8u b=0                         ; matched to XR3P
 
 * M3 gate bias
-XM6    bias3          bias3          vdd2           vdd            sg13_lv_pmos w=2.5u l=0.13u      ; one M3 finger at 10.5 uA, 26 times less than M3
-XM7    bias3          cascode        cascode_source vss            sg13_lv_nmos w=4u l=0.5u ng=4    ; cascode, holds XM8 near vbn so the replica does not follow vdd
-XM8    cascode_source vbn            vss            vss            sg13_lv_nmos w=4u l=0.5u ng=4    ; 4 units, 10.5 uA
-XCD3   bias3          vdd2           cap_cmim w=14.09u l=14.09u                                     ; 300 fF, to vdd2 where the sources of M3 sit
-
-* cascode gate
-XM9    cascode        vbp            vdd            vdd            sg13_lv_pmos w=8u l=0.5u ng=2    ; 2 units, 5 uA through XRC
-XRC    cascode        cascode_mid    vss            rppd w=0.5u l=182.7u b=0                        ; 95 kohm, cascode gate 0.47 V above the diode at tt, 0.35 V at ss_cold
-XM10   cascode_mid    cascode_mid    vss            vss            sg13_lv_nmos w=2u l=0.5u ng=2    ; 2 units, diode at vbn
-XCDC   cascode        vss            cap_cmim w=11.49u l=11.49u                                     ; 200 fF, to vss where the sources of XM7 sit
+XM6    bias3          bias3          vdd2           vdd            sg13_lv_pmos w=7.5u l=0.13u      ; one M3 finger at 10.1 uA
+XM7    bias3          in_cm          cascode_source vss            sg13_lv_nmos w=2u l=0.5u ng=2    ; cascode on the pin common mode, holds XM8 at 0.35 V off the supply, 106 mV of margin at ss_cold
+XM8    cascode_source vbn            vss            vss            sg13_lv_nmos w=4u l=0.5u ng=4    ; 4 units, 10.1 uA
+XCD3   bias3          vdd2           cap_cmim w=8.11u l=8.11u                                       ; 100 fF, to vdd2 where the sources of M3 sit
 
 * shunt M2 behind the power-down header
-XM2P   outp           xp             vdd2           vdd            sg13_lv_pmos w=300u l=0.3u ng=30 ; gm2 5.2 mS at 301 uA, low density holds X at 0.73 V
+XM2P   outp           xp             vdd2           vdd            sg13_lv_pmos w=300u l=0.3u ng=30 ; gm2 4.9 mS at 281 uA, low density holds X at 0.74 V (0.56 V at ss_cold)
 XM2N   outn           xn             vdd2           vdd            sg13_lv_pmos w=300u l=0.3u ng=30 ; matched to XM2P
-XMH    vdd2           enb            vdd            vdd            sg13_lv_pmos w=80u l=0.13u ng=8  ; header, 29 mV drop at 1.13 mA and 24 mV at ss_cold, common to both sides
+XMH    vdd2           enb            vdd            vdd            sg13_lv_pmos w=80u l=0.13u ng=8  ; header, 28 mV drop at 1.09 mA and 23 mV at ss_cold, common to both sides
 
 * output sinks M4, driven from the opposite input and the own output
-XM4P   outp           gate4p         vss            vss            sg13_lv_nmos w=208u l=0.5u ng=208; 208 units of 2.5 uA for I1 + I2
-XM4N   outn           gate4n         vss            vss            sg13_lv_nmos w=208u l=0.5u ng=208; matched to XM4P
-XC4AP  inn            gate4p         cap_cmim w=9.41u l=9.41u                                       ; 134 fF, with XC4BP gives the gate 0.16 of vo - vin, cancels the push of M3
-XC4AN  inp            gate4n         cap_cmim w=9.41u l=9.41u                                       ; matched to XC4AP
-XC4BP  outp           gate4p         cap_cmim w=9.41u l=9.41u                                       ; matched to XC4AP
-XC4BN  outn           gate4n         cap_cmim w=9.41u l=9.41u                                       ; matched to XC4AP
-XR4P   bias4          gate4p         vss            rppd w=0.5u l=38.5u b=0                         ; 20 kohm, about 43 ns with the gate capacitance
-XR4N   bias4          gate4n         vss            rppd w=0.5u l=38.5u b=0                         ; matched to XR4P
+XM4P   outp           gate4p         vss            vss            sg13_lv_nmos w=222u l=0.5u ng=222; 222 units of 2.5 uA for I1 + I2, 542 uA
+XM4N   outn           gate4n         vss            vss            sg13_lv_nmos w=222u l=0.5u ng=222; matched to XM4P
+XC4AP  inn            gate4p         cap_cmim w=10.87u l=10.87u                                     ; 179 fF, with XC4BP gives the gate 0.18 of vo - vin, cancels the push of M3
+XC4AN  inp            gate4n         cap_cmim w=10.87u l=10.87u                                     ; matched to XC4AP
+XC4BP  outp           gate4p         cap_cmim w=10.87u l=10.87u                                     ; matched to XC4AP
+XC4BN  outn           gate4n         cap_cmim w=10.87u l=10.87u                                     ; matched to XC4AP
+XR4P   vbn            gate4p         vss            rppd w=0.5u l=30.8u b=0                         ; 16 kohm, 16 ns with the gate capacitance
+XR4N   vbn            gate4n         vss            rppd w=0.5u l=30.8u b=0                         ; matched to XR4P
 
-* M4 gate bias
-XRIP   inp            in_cm          vss            rppd w=0.5u l=192.3u b=0                        ; 100 kohm, common mode of the pins for XM12
+* cascode gate of the M3 bias
+XRIP   inp            in_cm          vss            rppd w=0.5u l=192.3u b=0                        ; 100 kohm, common mode of the pins for XM7
 XRIN   inn            in_cm          vss            rppd w=0.5u l=192.3u b=0                        ; matched to XRIP
-XCIC   in_cm          vss            cap_cmim w=18.2u l=18.2u                                       ; 500 fF, keeps the signal out of the replica
-XM11   replica_drain  vbp            vdd            vdd            sg13_lv_pmos w=24u l=0.5u ng=6   ; 6 units, 15.7 uA
-XM12   replica_drain  in_cm          replica_source vss            sg13_lv_nmos w=1u l=0.5u         ; one M1 finger at the density of M1, puts XM13 near the output level
-XM13   replica_source bias4          vss            vss            sg13_lv_nmos w=6u l=0.5u ng=6    ; 6 units, the drain at 0.25 V as XM4 at 0.29 V
-XM14   vdd2           replica_drain  bias4          vss            sg13_lv_nmos w=20u l=1u ng=2     ; follower behind the header, 0.24 V of headroom for XM12, wide for XM11 at ss_cold
-XM15   bias4          vbn            vss            vss            sg13_lv_nmos w=2u l=0.5u ng=2    ; 2 units, 5 uA for XM14
-XM16   bias4          enb            vss            vss            sg13_lv_nmos w=0.5u l=0.13u      ; minimum, holds a node
-XCDR   replica_drain  vss            cap_cmim w=11.49u l=11.49u                                     ; 200 fF, dominant pole of the bias4 loop
+XCIC   in_cm          vss            cap_cmim w=18.20u l=18.20u                                     ; 500 fF, keeps the signal off the cascode gate
 
 * C1 from X to the output
-XC1P   xp             outp           s0             s1             s2             s3             vss            ssf_n_array_c1 wu=9.96u wsw=11u; 150 fF units, 2.4 pF at code 0, sets f0 and Q with C2; wide switches keep Q flat over the codes
-XC1N   xn             outn           s0             s1             s2             s3             vss            ssf_n_array_c1 wu=9.96u wsw=11u; matched to the P side
+XC1P   xp    outp  s0 s1 s2 s3 vss ssf_n_array_c1 wu=11.38u wsw=11u                                 ; 196 fF units, 2.9 pF at code 0, sets f0 and Q with C2; wide switches keep Q flat over the codes
+XC1N   xn    outn  s0 s1 s2 s3 vss ssf_n_array_c1 wu=11.38u wsw=11u                                 ; matched to the P side
 
 * C2 from the output to ground
-XC2P   outp           vss            s0             s1             s2             s3             vss            ssf_n_array_c2 wu=6.54u wsw=2u; 65 fF units, with the output node sets f0 and Q
-XC2N   outn           vss            s0             s1             s2             s3             vss            ssf_n_array_c2 wu=6.54u wsw=2u; matched to the P side
+XC2P   outp  vss   s0 s1 s2 s3 vss ssf_n_array_c2 wu=6.50u wsw=2u                                   ; 65 fF units, with the output node sets f0 and Q
+XC2N   outn  vss   s0 s1 s2 s3 vss ssf_n_array_c2 wu=6.50u wsw=2u                                   ; matched to the P side
 
 * CZ from input to output
-XCZP   inp            outp           s0             s1             s2             s3             vss            ssf_n_array_cz wu=1.94u wsw=1u; 6 fF units, with the cross-coupling capacitors sets the zero
-XCZN   inn            outn           s0             s1             s2             s3             vss            ssf_n_array_cz wu=1.94u wsw=1u; matched to the P side
+XCZP   inp   outp  s0 s1 s2 s3 vss ssf_n_array_cz wu=1.88u wsw=1u                                   ; 5.6 fF units, with the cross-coupling capacitors sets the zero
+XCZN   inn   outn  s0 s1 s2 s3 vss ssf_n_array_cz wu=1.88u wsw=1u                                   ; matched to the P side
 
 .ends ssf_n

@@ -5,12 +5,109 @@
 * -----------------------------------------------------------------------------
 * Switched capacitor arrays
 * -----------------------------------------------------------------------------
-* Fixed units and 1, 2, 4, 8 switched units, all of one size in an array. The
-* switches sit on the bot side, which is the lower-voltage node in each use.
+* Units of one size in an array, switched in 1, 2, 4, 8.
 
-* C1 and CZ, sixteen fixed units, C = C0 (1 + code/16)
-.subckt ssf_p_array top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
-XCF1  top bot cap_cmim w={wu} l={wu}   ; unit, square, size set by the instance
+* C1 from X to the output. The PMOS switches sit on the output side, so the
+* swing of X never reaches a switch gate-source voltage. The bottom plates face
+* the output. The capacitance of node X itself (sink drains, cascode drains,
+* coupling to M7) stands in for the missing fixed units, so C1 with it scales
+* with the code.
+.subckt ssf_p_c1 top bot sb0 sb1 sb2 sb3 vdd vss wu=8u wsw=1u cbp=3f
+XCF1  top bot cap_cmim w={wu} l={wu}                ; unit, square, size set by the instance
+XCF2  top bot cap_cmim w={0.405*wu} l={0.405*wu}    ; 0.16 unit, trims the fixed part
+
+* bit 0
+XC0A  top b0 cap_cmim w={wu} l={wu}
+XS0   b0 sb0 bot vdd sg13_lv_pmos w={wsw} l=0.13u          ; switch width scales with its units
+
+* bit 1
+XC1A  top b1 cap_cmim w={wu} l={wu}
+XC1B  top b1 cap_cmim w={wu} l={wu}
+XS1   b1 sb1 bot vdd sg13_lv_pmos w={2*wsw} l=0.13u
+
+* bit 2
+XC2A  top b2 cap_cmim w={wu} l={wu}
+XC2B  top b2 cap_cmim w={wu} l={wu}
+XC2C  top b2 cap_cmim w={wu} l={wu}
+XC2D  top b2 cap_cmim w={wu} l={wu}
+XS2   b2 sb2 bot vdd sg13_lv_pmos w={4*wsw} l=0.13u ng=2
+
+* bit 3
+XC3A  top b3 cap_cmim w={wu} l={wu}
+XC3B  top b3 cap_cmim w={wu} l={wu}
+XC3C  top b3 cap_cmim w={wu} l={wu}
+XC3D  top b3 cap_cmim w={wu} l={wu}
+XC3E  top b3 cap_cmim w={wu} l={wu}
+XC3F  top b3 cap_cmim w={wu} l={wu}
+XC3G  top b3 cap_cmim w={wu} l={wu}
+XC3H  top b3 cap_cmim w={wu} l={wu}
+XS3   b3 sb3 bot vdd sg13_lv_pmos w={8*wsw} l=0.13u ng=4
+
+* bottom plates and wiring, wire estimate
+CbpF  bot vss {1.16*cbp}
+Cbp0  b0  vss {1*cbp}
+Cbp1  b1  vss {2*cbp}
+Cbp2  b2  vss {4*cbp}
+Cbp3  b3  vss {8*cbp}
+Cwt   top vss {4*cbp}
+.ends ssf_p_c1
+
+* C2 from the output to ground, 9.3 fixed units. The output node's own
+* capacitance stands in for the rest.
+.subckt ssf_p_c2 top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
+XCF1  top bot cap_cmim w={wu} l={wu}                ; unit, square, size set by the instance
+XCF2  top bot cap_cmim w={wu} l={wu}
+XCF3  top bot cap_cmim w={wu} l={wu}
+XCF4  top bot cap_cmim w={wu} l={wu}
+XCF5  top bot cap_cmim w={wu} l={wu}
+XCF6  top bot cap_cmim w={wu} l={wu}
+XCF7  top bot cap_cmim w={wu} l={wu}
+XCF8  top bot cap_cmim w={wu} l={wu}
+XCF9  top bot cap_cmim w={wu} l={wu}
+XCF10 top bot cap_cmim w={0.563*wu} l={0.563*wu}    ; 0.32 unit, trims the fixed part
+
+* bit 0
+XC0A  top b0 cap_cmim w={wu} l={wu}
+XS0   b0 s0 bot vss sg13_lv_nmos w={wsw} l=0.13u           ; switch width scales with its units
+
+* bit 1
+XC1A  top b1 cap_cmim w={wu} l={wu}
+XC1B  top b1 cap_cmim w={wu} l={wu}
+XS1   b1 s1 bot vss sg13_lv_nmos w={2*wsw} l=0.13u
+
+* bit 2
+XC2A  top b2 cap_cmim w={wu} l={wu}
+XC2B  top b2 cap_cmim w={wu} l={wu}
+XC2C  top b2 cap_cmim w={wu} l={wu}
+XC2D  top b2 cap_cmim w={wu} l={wu}
+XS2   b2 s2 bot vss sg13_lv_nmos w={4*wsw} l=0.13u ng=2
+
+* bit 3
+XC3A  top b3 cap_cmim w={wu} l={wu}
+XC3B  top b3 cap_cmim w={wu} l={wu}
+XC3C  top b3 cap_cmim w={wu} l={wu}
+XC3D  top b3 cap_cmim w={wu} l={wu}
+XC3E  top b3 cap_cmim w={wu} l={wu}
+XC3F  top b3 cap_cmim w={wu} l={wu}
+XC3G  top b3 cap_cmim w={wu} l={wu}
+XC3H  top b3 cap_cmim w={wu} l={wu}
+XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
+
+* bottom plates and wiring, wire estimate
+CbpF  bot vss {9.3*cbp}
+Cbp0  b0  vss {1*cbp}
+Cbp1  b1  vss {2*cbp}
+Cbp2  b2  vss {4*cbp}
+Cbp3  b3  vss {8*cbp}
+Cwt   top vss {7*cbp}
+.ends ssf_p_c2
+
+* CZ from the output to the input, 25 fixed units in parallel with Cgs of M1.
+* The switched part is weighted 0, 1, 2, 4 (half a unit per code step),
+* because the smallest MIM unit (1.2 um) at full weight moved the zero too far
+* over the codes. Bit 0 switches no unit here.
+.subckt ssf_p_cz top bot s1 s2 s3 vss wu=8u wsw=1u cbp=3f
+XCF1  top bot cap_cmim w={wu} l={wu}                ; unit, square, size set by the instance
 XCF2  top bot cap_cmim w={wu} l={wu}
 XCF3  top bot cap_cmim w={wu} l={wu}
 XCF4  top bot cap_cmim w={wu} l={wu}
@@ -26,134 +123,147 @@ XCF13 top bot cap_cmim w={wu} l={wu}
 XCF14 top bot cap_cmim w={wu} l={wu}
 XCF15 top bot cap_cmim w={wu} l={wu}
 XCF16 top bot cap_cmim w={wu} l={wu}
-
-* bit 0
-XC0A  top b0 cap_cmim w={wu} l={wu}
-XS0   b0 s0 bot vss sg13_lv_nmos w={wsw} l=0.13u       ; switch width scales with its units
+XCF17 top bot cap_cmim w={wu} l={wu}
+XCF18 top bot cap_cmim w={wu} l={wu}
+XCF19 top bot cap_cmim w={wu} l={wu}
+XCF20 top bot cap_cmim w={wu} l={wu}
+XCF21 top bot cap_cmim w={wu} l={wu}
+XCF22 top bot cap_cmim w={wu} l={wu}
+XCF23 top bot cap_cmim w={wu} l={wu}
+XCF24 top bot cap_cmim w={wu} l={wu}
+XCF25 top bot cap_cmim w={wu} l={wu}
 
 * bit 1
 XC1A  top b1 cap_cmim w={wu} l={wu}
-XC1B  top b1 cap_cmim w={wu} l={wu}
-XS1   b1 s1 bot vss sg13_lv_nmos w={2*wsw} l=0.13u
+XS1   b1 s1 bot vss sg13_lv_nmos w={wsw} l=0.13u           ; switch width scales with its units
 
 * bit 2
 XC2A  top b2 cap_cmim w={wu} l={wu}
 XC2B  top b2 cap_cmim w={wu} l={wu}
-XC2C  top b2 cap_cmim w={wu} l={wu}
-XC2D  top b2 cap_cmim w={wu} l={wu}
-XS2   b2 s2 bot vss sg13_lv_nmos w={4*wsw} l=0.13u ng=2
+XS2   b2 s2 bot vss sg13_lv_nmos w={2*wsw} l=0.13u
 
 * bit 3
 XC3A  top b3 cap_cmim w={wu} l={wu}
 XC3B  top b3 cap_cmim w={wu} l={wu}
 XC3C  top b3 cap_cmim w={wu} l={wu}
 XC3D  top b3 cap_cmim w={wu} l={wu}
-XC3E  top b3 cap_cmim w={wu} l={wu}
-XC3F  top b3 cap_cmim w={wu} l={wu}
-XC3G  top b3 cap_cmim w={wu} l={wu}
-XC3H  top b3 cap_cmim w={wu} l={wu}
-XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
+XS3   b3 s3 bot vss sg13_lv_nmos w={4*wsw} l=0.13u ng=2
 
 * bottom plates and wiring, wire estimate
-CbpF  bot vss {16*cbp}
-Cbp0  b0  vss {1*cbp}
-Cbp1  b1  vss {2*cbp}
-Cbp2  b2  vss {4*cbp}
-Cbp3  b3  vss {8*cbp}
+CbpF  bot vss {25*cbp}
+Cbp1  b1  vss {1*cbp}
+Cbp2  b2  vss {2*cbp}
+Cbp3  b3  vss {4*cbp}
 Cwt   top vss {7*cbp}
-.ends ssf_p_array
-
-* C2, 8 fixed units. The output node's own capacitance (junctions, gates,
-* wiring) stands in for the rest, so that C2 with it scales with the code as
-* C1 does and Q holds from code 0 to 15.
-.subckt ssf_p_array_c2 top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
-XCF1  top bot cap_cmim w={wu} l={wu}   ; unit, square, size set by the instance
-XCF2  top bot cap_cmim w={wu} l={wu}
-XCF3  top bot cap_cmim w={wu} l={wu}
-XCF4  top bot cap_cmim w={wu} l={wu}
-XCF5  top bot cap_cmim w={wu} l={wu}
-XCF6  top bot cap_cmim w={wu} l={wu}
-XCF7  top bot cap_cmim w={wu} l={wu}
-XCF8  top bot cap_cmim w={wu} l={wu}
-
-* bit 0
-XC0A  top b0 cap_cmim w={wu} l={wu}
-XS0   b0 s0 bot vss sg13_lv_nmos w={wsw} l=0.13u       ; switch width scales with its units
-
-* bit 1
-XC1A  top b1 cap_cmim w={wu} l={wu}
-XC1B  top b1 cap_cmim w={wu} l={wu}
-XS1   b1 s1 bot vss sg13_lv_nmos w={2*wsw} l=0.13u
-
-* bit 2
-XC2A  top b2 cap_cmim w={wu} l={wu}
-XC2B  top b2 cap_cmim w={wu} l={wu}
-XC2C  top b2 cap_cmim w={wu} l={wu}
-XC2D  top b2 cap_cmim w={wu} l={wu}
-XS2   b2 s2 bot vss sg13_lv_nmos w={4*wsw} l=0.13u ng=2
-
-* bit 3
-XC3A  top b3 cap_cmim w={wu} l={wu}
-XC3B  top b3 cap_cmim w={wu} l={wu}
-XC3C  top b3 cap_cmim w={wu} l={wu}
-XC3D  top b3 cap_cmim w={wu} l={wu}
-XC3E  top b3 cap_cmim w={wu} l={wu}
-XC3F  top b3 cap_cmim w={wu} l={wu}
-XC3G  top b3 cap_cmim w={wu} l={wu}
-XC3H  top b3 cap_cmim w={wu} l={wu}
-XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
-
-* bottom plates and wiring, wire estimate
-CbpF  bot vss {8*cbp}
-Cbp0  b0  vss {1*cbp}
-Cbp1  b1  vss {2*cbp}
-Cbp2  b2  vss {4*cbp}
-Cbp3  b3  vss {8*cbp}
-Cwt   top vss {6*cbp}
-.ends ssf_p_array_c2
+.ends ssf_p_cz
 
 * -----------------------------------------------------------------------------
 * Biquad
 * -----------------------------------------------------------------------------
-.subckt ssf_p inp inn outp outn s0 s1 s2 s3 vbn vbp vdd vss
+* Near the cut-off every device swings with a capacitor current set by the
+* response, so each one runs at a low gm/Id: the followers near 9 S/A, the
+* shunt M2 near 3.5 S/A behind a level shift, and the push device M7 beside
+* it. M7 and M2 form a class-AB pair on each output.
+.subckt ssf_p inp inn outp outn s0 s1 s2 s3 sb0 sb1 sb2 sb3 vbn vbp vdd vss
 
-* followers M1, each in its own well tied to the source
-XM1P  dp inp outp outp sg13_lv_pmos w=90u l=0.13u ng=9    ; gm1 3 mS at 200 uA, Vsg matches the ssf_n shift
-XM1N  dn inn outn outn sg13_lv_pmos w=90u l=0.13u ng=9    ; matched to XM1P
+* followers M1, each in its own well
+* The well sits about 0.18 V below the source (tt), which lowers Vsg by about
+* 30 mV so that M1 reaches 9 S/A without lifting the output common mode. The
+* forward bias stays below 0.25 V at ff_hot, and the well draws a few nA there.
+XM1P  dp   inp  outp wp  sg13_lv_pmos w=64u  l=0.3u  ng=8    ; gm1 2.7 mS at 289 uA (tt), 12 S/A at ss_cold keeps the swing within the bias
+XM1N  dn   inn  outn wn  sg13_lv_pmos w=64u  l=0.3u  ng=8    ; matched to XM1P
+XRWP  outp wp   vss      rppd w=0.5u l=29.07u b=0            ; 15 kohm at 10.7 uA, 0.16 V of well bias
+XRWN  outn wn   vss      rppd w=0.5u l=29.07u b=0            ; matched to XRWP
+XCWP  outp wp   cap_cmim w=14u l=14u                         ; 0.3 pF, holds the well on the source above 1 MHz
+XCWN  outn wn   cap_cmim w=14u l=14u                         ; matched to XCWP
+XMWP  wp   vbw  vss vss  sg13_lv_nmos w=2u   l=4u            ; long sink, 1.2 uS keeps the well within 2% of the source at DC
+XMWN  wn   vbw  vss vss  sg13_lv_nmos w=2u   l=4u            ; matched to XMWP
 
-* follower cascodes, gate on vss
-XM5P  xp vss dp dp sg13_lv_pmos w=90u l=0.13u ng=9        ; holds M1 drain near one Vsg, divides gds of M1
-XM5N  xn vss dn dn sg13_lv_pmos w=90u l=0.13u ng=9        ; matched to XM5P
+* follower cascodes, well on vdd
+* The raised threshold and the gate bias v5g put the drain of M1 near 0.6 V,
+* which leaves node X room for its swing below it.
+XM5P  xp   v5g  dp  vdd  sg13_lv_pmos w=240u l=0.13u ng=24   ; 20 S/A, drain of M1 at 0.60 V (tt)
+XM5N  xn   v5g  dn  vdd  sg13_lv_pmos w=240u l=0.13u ng=24   ; matched to XM5P
 
-* node X sinks
-XM3P  xp vbn sp vss sg13_lv_nmos w=176u l=0.5u ng=176    ; stacked pair, 80 units at half the gds
-XM6P  sp vbn vss vss sg13_lv_nmos w=176u l=0.5u ng=176    ; lower half of the stack
-XM3N  xn vbn sn vss sg13_lv_nmos w=176u l=0.5u ng=176    ; matched to XM3P
-XM6N  sn vbn vss vss sg13_lv_nmos w=176u l=0.5u ng=176    ; matched to XM6P
+* node X sinks, stacks of three 1 um devices
+* The lower two devices of each stack run in triode as part of one long
+* device. The stack gives 0.23 S/A of output conductance at 0.36 V, where a
+* single device gave 0.8, and node X conductance sets the damping.
+XM3P  xp   vb3  sp  vss  sg13_lv_nmos w=224u l=1u    ng=56   ; 296 uA for M1 and the level shift, top of the stack
+XM6P  sp   vb3  tp  vss  sg13_lv_nmos w=224u l=1u    ng=56   ; stack, triode
+XM8P  tp   vb3  vss vss  sg13_lv_nmos w=224u l=1u    ng=56   ; stack, triode
+XM3N  xn   vb3  sn  vss  sg13_lv_nmos w=224u l=1u    ng=56   ; matched to XM3P
+XM6N  sn   vb3  tn  vss  sg13_lv_nmos w=224u l=1u    ng=56   ; matched to XM6P
+XM8N  tn   vb3  vss vss  sg13_lv_nmos w=224u l=1u    ng=56   ; matched to XM8P
 
-* shunt M2 on vss
-XM2P  outp xp vss vss sg13_lv_nmos w=40u l=0.3u ng=4      ; gm2 3.4 mS at 250 uA, low density keeps X low
-XM2N  outn xn vss vss sg13_lv_nmos w=40u l=0.3u ng=4      ; matched to XM2P
+* shunt M2 on vss, its gate shifted above X
+XM2P  outp g2p  vss vss  sg13_lv_nmos w=3u   l=0.3u          ; gm2 1.4 mS at 394 uA (tt), 5.4 S/A at ss_cold
+XM2N  outn g2n  vss vss  sg13_lv_nmos w=3u   l=0.3u          ; matched to XM2P
+XM9P  g2p  vbp  vdd vdd  sg13_lv_pmos w=12u  l=0.5u  ng=3    ; 3 units, 7.5 uA through the shift resistor
+XM9N  g2n  vbp  vdd vdd  sg13_lv_pmos w=12u  l=0.5u  ng=3    ; matched to XM9P
+XR2P  g2p  xp   vss      rppd w=0.5u l=125.58u b=0           ; 65 kohm, 0.48 V of shift, X at 0.36 V (tt)
+XR2N  g2n  xn   vss      rppd w=0.5u l=125.58u b=0           ; matched to XR2P
+XCSP  xp   g2p  cap_cmim w=11.5u l=11.5u                     ; 0.2 pF, passes vx to the gate above 12 MHz
+XCSN  xn   g2n  cap_cmim w=11.5u l=11.5u                     ; matched to XCSP
+
+* push devices M7 from vdd, gates coupled from X
+XM7P  outp g7p  vdd vdd  sg13_lv_pmos w=180u l=0.3u  ng=18   ; 409 uA supplies M2, gm7 5 mS at 12 S/A, 0.1 V of drain room at ss_cold
+XM7N  outn g7n  vdd vdd  sg13_lv_pmos w=180u l=0.3u  ng=18   ; matched to XM7P
+XC7P  xp   g7p  cap_cmim w=8.8u l=8.8u                       ; 0.12 pF against Cgg of M7, passes a fifth of vx
+XC7N  xn   g7n  cap_cmim w=8.8u l=8.8u                       ; matched to XC7P
+XR7P  rep  g7p  vss      rppd w=0.5u l=193.8u b=0            ; 100 kohm, bias from the replica, corner near 5 MHz
+XR7N  rep  g7n  vss      rppd w=0.5u l=193.8u b=0            ; matched to XR7P
 
 * output sources
-XM4P  outp vbp vdd vdd sg13_lv_pmos w=720u l=0.5u ng=180  ; 180 units of 2.5 uA for I1 + I2
-XM4N  outn vbp vdd vdd sg13_lv_pmos w=720u l=0.5u ng=180  ; matched to XM4P
+XM4P  outp vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; 114 units of 2.5 uA, the current of M1
+XM4N  outn vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; matched to XM4P
 
-* C1 from the output to X
-XC1P  outp xp s0 s1 s2 s3 vss ssf_p_array    wu=4.92u wsw=4.3u cbp=2f   ; 37 fF units, 0.59 pF at code 0, sets f0 and Q with C2; wide switches keep their resistance out of Q
-XC1N  outn xn s0 s1 s2 s3 vss ssf_p_array    wu=4.92u wsw=4.3u cbp=2f   ; matched to the P side
+* C1 from X to the output
+XC1P  xp   outp sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.591u wsw=1u cbp=2f     ; 19.7 fF units, sets f0 and Q with C2
+XC1N  xn   outn sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.591u wsw=1u cbp=2f     ; matched to the P side
 
 * C2 from the output to ground
-XC2P  outp vss s0 s1 s2 s3 vss ssf_p_array_c2 wu=12.2u wsw=4.7u cbp=4f  ; 227 fF units, 1.81 pF fixed, sets f0 and Q
-XC2N  outn vss s0 s1 s2 s3 vss ssf_p_array_c2 wu=12.2u wsw=4.7u cbp=4f  ; matched to the P side
+XC2P  outp vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.615u wsw=4.7u cbp=4f          ; 244 fF units, 2.3 pF fixed, sets f0 and Q
+XC2N  outn vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.615u wsw=4.7u cbp=4f          ; matched to the P side
 
-* CZ from the output to the input, in parallel with Cgs of M1
-XCZP  outp inp s0 s1 s2 s3 vss ssf_p_array    wu=1.22u wsw=1.1u cbp=0.5f ; 2.3 fF units, 0.04 pF at code 0, with Cgs of M1 sets the zero
-XCZN  outn inn s0 s1 s2 s3 vss ssf_p_array    wu=1.22u wsw=1.1u cbp=0.5f ; matched to the P side
+* CZ from the output to the input
+XCZP  outp inp  s1 s2 s3 vss ssf_p_cz wu=1.2u wsw=1.1u cbp=0.5f              ; 2.2 fF units, 55 fF fixed, with Cgs of M1 sets the zero
+XCZN  outn inn  s1 s2 s3 vss ssf_p_cz wu=1.2u wsw=1.1u cbp=0.5f              ; matched to the P side
+
+* -----------------------------------------------------------------------------
+* Bias, common to both sides
+* -----------------------------------------------------------------------------
+* Every bias starts from vbp or vbn, so it stops with them in power-down.
+
+* X sink gate, a diode stack like the sinks at 1/56 of their current
+XM13  vb3  vb3  d13 vss  sg13_lv_nmos w=4u   l=1u            ; 5.3 uA, sets the stack density
+XM13B d13  vb3  e13 vss  sg13_lv_nmos w=4u   l=1u            ; stack, triode
+XM13C e13  vb3  vss vss  sg13_lv_nmos w=4u   l=1u            ; stack, triode
+XM14  vb3  vbp  vdd vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2    ; 2 units
+
+* cascode gate, 73 mV at tt and 90 mV at ff_hot
+* The bias follows the unit current, so it grows towards ff_hot, where node X
+* needs the most room under the cascode.
+XM17  v5g  vbp  vdd vdd  sg13_lv_pmos w=4u   l=0.5u          ; 1 unit
+XR5   v5g  vss  vss      rppd w=0.5u l=52.33u b=0            ; 27 kohm
+
+* well sink gate
+XMBP  vbw  vbp  vdd vdd  sg13_lv_pmos w=16u  l=0.5u  ng=4    ; 4 units
+XMBW  vbw  vbw  vss vss  sg13_lv_nmos w=2u   l=4u            ; diode matched to XMWP
+
+* push replica, 1/47 of M7
+XM10  rep  rep  vdd vdd  sg13_lv_pmos w=3.8u l=0.3u          ; diode matched to M7 in length
+XM11  rep  vbn  vss vss  sg13_lv_nmos w=3u   l=0.5u  ng=3    ; 3 units, 9.4 uA
 
 * wiring, wire estimate
 CwXP  xp   vss 20f
 CwXN  xn   vss 20f
 CwOP  outp vss 30f
 CwON  outn vss 30f
+CwWP  wp   vss 30f                                           ; n-well to substrate and wiring
+CwWN  wn   vss 30f
+CwGP  g2p  vss 4f                                            ; bottom plate of XCSP
+CwGN  g2n  vss 4f
+CwSP  g7p  vss 2f                                            ; bottom plate of XC7P
+CwSN  g7n  vss 2f
 .ends ssf_p

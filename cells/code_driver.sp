@@ -15,9 +15,10 @@ XN0A  b0 cap0 n0  vss sg13_lv_nmos w=1u l=0.13u          ; NAND stack, light loa
 XN0E  n0 en   vss vss sg13_lv_nmos w=1u l=0.13u          ; NAND stack
 XP0A  b0 cap0 vdd vdd sg13_lv_pmos w=1u l=0.13u          ; NAND pull-up
 XP0E  b0 en   vdd vdd sg13_lv_pmos w=1u l=0.13u          ; NAND pull-up
-XN0B  s0 b0   vss vss sg13_lv_nmos w=2u l=0.13u          ; drives 12 switch gates, about 100 fF
+XN0B  s0 b0   vss vss sg13_lv_nmos w=2u l=0.13u          ; drives 8 switch gates and the complement stage
 XP0B  s0 b0   vdd vdd sg13_lv_pmos w=6u l=0.3u           ; 2 nA off at ff_hot against 14 nA at l=0.13u
-XN0C  sb0 s0  vss vss sg13_lv_nmos w=1u l=0.3u           ; 8 switch gates of 1 um in ssf_p, about 25 fF
+XN0C  sb0 s0  m0  vss sg13_lv_nmos w=1u l=0.3u           ; 2 C1 switch gates, edges under 0.7 ns; stacked pair, 2.4 nA off at ff_hot against 10 nA for one
+XN0D  m0  s0  vss vss sg13_lv_nmos w=1u l=0.3u
 XP0C  sb0 s0  vdd vdd sg13_lv_pmos w=2u l=0.13u          ; on in power-down, holds the PMOS switches off
 
 * bit 1
@@ -27,7 +28,8 @@ XP1A  b1 cap1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XP1E  b1 en   vdd vdd sg13_lv_pmos w=1u l=0.13u
 XN1B  s1 b1   vss vss sg13_lv_nmos w=2u l=0.13u
 XP1B  s1 b1   vdd vdd sg13_lv_pmos w=6u l=0.3u
-XN1C  sb1 s1  vss vss sg13_lv_nmos w=1u l=0.3u
+XN1C  sb1 s1  m1  vss sg13_lv_nmos w=1u l=0.3u
+XN1D  m1  s1  vss vss sg13_lv_nmos w=1u l=0.3u
 XP1C  sb1 s1  vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * bit 2
@@ -37,7 +39,8 @@ XP2A  b2 cap2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XP2E  b2 en   vdd vdd sg13_lv_pmos w=1u l=0.13u
 XN2B  s2 b2   vss vss sg13_lv_nmos w=2u l=0.13u
 XP2B  s2 b2   vdd vdd sg13_lv_pmos w=6u l=0.3u
-XN2C  sb2 s2  vss vss sg13_lv_nmos w=1u l=0.3u
+XN2C  sb2 s2  m2  vss sg13_lv_nmos w=1u l=0.3u
+XN2D  m2  s2  vss vss sg13_lv_nmos w=1u l=0.3u
 XP2C  sb2 s2  vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * bit 3
@@ -47,7 +50,8 @@ XP3A  b3 cap3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XP3E  b3 en   vdd vdd sg13_lv_pmos w=1u l=0.13u
 XN3B  s3 b3   vss vss sg13_lv_nmos w=2u l=0.13u
 XP3B  s3 b3   vdd vdd sg13_lv_pmos w=6u l=0.3u
-XN3C  sb3 s3  vss vss sg13_lv_nmos w=1u l=0.3u
+XN3C  sb3 s3  m3  vss sg13_lv_nmos w=1u l=0.3u
+XN3D  m3  s3  vss vss sg13_lv_nmos w=1u l=0.3u
 XP3C  sb3 s3  vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * switch gate lines, wire estimate

@@ -167,9 +167,9 @@ Cwt   top vss {7*cbp}
 .subckt ssf_p inp inn outp outn s0 s1 s2 s3 sb0 sb1 sb2 sb3 vbn vbp vdd vss
 
 * followers M1, each in its own well
-* The well sits about 0.18 V below the source (tt), which lowers Vsg by about
-* 30 mV so that M1 reaches 9 S/A without lifting the output common mode. The
-* forward bias stays below 0.25 V at ff_hot, and the well draws a few nA there.
+* The well sits 0.16 V below the source (tt), which lowers Vsg by about 30 mV
+* so that M1 reaches 9 S/A without lifting the output common mode. The forward
+* bias reaches 0.2 V at ff_hot, where the well draws under 1 nA.
 XM1P  dp   inp  outp wp  sg13_lv_pmos w=64u  l=0.3u  ng=8    ; gm1 2.7 mS at 289 uA (tt), 12 S/A at ss_cold keeps the swing within the bias
 XM1N  dn   inn  outn wn  sg13_lv_pmos w=64u  l=0.3u  ng=8    ; matched to XM1P
 XRWP  outp wp   vss      rppd w=0.5u l=29.07u b=0            ; 15 kohm at 10.7 uA, 0.16 V of well bias
@@ -197,7 +197,7 @@ XM6N  sn   vb3  tn  vss  sg13_lv_nmos w=224u l=1u    ng=56   ; matched to XM6P
 XM8N  tn   vb3  vss vss  sg13_lv_nmos w=224u l=1u    ng=56   ; matched to XM8P
 
 * shunt M2 on vss, its gate shifted above X
-XM2P  outp g2p  vss vss  sg13_lv_nmos w=3u   l=0.3u          ; gm2 1.4 mS at 394 uA (tt), 5.4 S/A at ss_cold
+XM2P  outp g2p  vss vss  sg13_lv_nmos w=3u   l=0.3u          ; gm2 1.4 mS at 398 uA (tt), 5.3 S/A at ss_cold
 XM2N  outn g2n  vss vss  sg13_lv_nmos w=3u   l=0.3u          ; matched to XM2P
 XM9P  g2p  vbp  vdd vdd  sg13_lv_pmos w=12u  l=0.5u  ng=3    ; 3 units, 7.5 uA through the shift resistor
 XM9N  g2n  vbp  vdd vdd  sg13_lv_pmos w=12u  l=0.5u  ng=3    ; matched to XM9P
@@ -207,15 +207,15 @@ XCSP  xp   g2p  cap_cmim w=11.5u l=11.5u                     ; 0.2 pF, passes vx
 XCSN  xn   g2n  cap_cmim w=11.5u l=11.5u                     ; matched to XCSP
 
 * push devices M7 from vdd, gates coupled from X
-XM7P  outp g7p  vdd vdd  sg13_lv_pmos w=180u l=0.3u  ng=18   ; 409 uA supplies M2, gm7 5 mS at 12 S/A, 0.1 V of drain room at ss_cold
+XM7P  outp g7p  vdd vdd  sg13_lv_pmos w=180u l=0.3u  ng=18   ; 414 uA supplies M2, gm7 5.1 mS at 12 S/A, 0.1 V of drain room at ss_cold
 XM7N  outn g7n  vdd vdd  sg13_lv_pmos w=180u l=0.3u  ng=18   ; matched to XM7P
 XC7P  xp   g7p  cap_cmim w=8.8u l=8.8u                       ; 0.12 pF against Cgg of M7, passes a fifth of vx
 XC7N  xn   g7n  cap_cmim w=8.8u l=8.8u                       ; matched to XC7P
-XR7P  rep  g7p  vss      rppd w=0.5u l=193.8u b=0            ; 100 kohm, bias from the replica, corner near 5 MHz
+XR7P  rep  g7p  vss      rppd w=0.5u l=193.8u b=0            ; 100 kohm, bias from the replica, corner near 4 MHz
 XR7N  rep  g7n  vss      rppd w=0.5u l=193.8u b=0            ; matched to XR7P
 
 * output sources
-XM4P  outp vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; 114 units of 2.5 uA, the current of M1
+XM4P  outp vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; 114 units of 2.5 uA, about the current of M1
 XM4N  outn vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; matched to XM4P
 
 * C1 from X to the output
@@ -251,9 +251,18 @@ XR5   v5g  vss  vss      rppd w=0.5u l=52.33u b=0            ; 27 kohm
 XMBP  vbw  vbp  vdd vdd  sg13_lv_pmos w=16u  l=0.5u  ng=4    ; 4 units
 XMBW  vbw  vbw  vss vss  sg13_lv_nmos w=2u   l=4u            ; diode matched to XMWP
 
-* push replica, 1/47 of M7
-XM10  rep  rep  vdd vdd  sg13_lv_pmos w=3.8u l=0.3u          ; diode matched to M7 in length
-XM11  rep  vbn  vss vss  sg13_lv_nmos w=3u   l=0.5u  ng=3    ; 3 units, 9.4 uA
+* push replica
+XM10  rep  rep  vdd vdd  sg13_lv_pmos w=1.5u l=0.3u          ; diode at the length of M7, 3.9 uA for 414 uA in M7
+XM11  rep  vbn  f11 vss  sg13_lv_nmos w=3u   l=0.5u  ng=3    ; stacked pair, a third of the leakage of one device at ff_hot
+XM11B f11  vbn  vss vss  sg13_lv_nmos w=3u   l=0.5u  ng=3    ; stack, triode
+
+* replica off in power-down
+* Left floating, the replica diode sat 0.14 V below vdd at ff_hot and M7
+* mirrored its leakage up to 1.9 uA. XM20 ties the replica to vdd once vbp
+* rises to vdd, and XM18 holds its gate high while the bias runs.
+XM18  on   vbp  vdd vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2    ; 2 units, on while the bias runs
+XM19  on   vbp  vss vss  sg13_lv_nmos w=0.5u l=10u           ; weak, pulls on low in power-down
+XM20  rep  on   vdd vdd  sg13_lv_pmos w=1u   l=0.3u          ; ties the replica to vdd in power-down
 
 * wiring, wire estimate
 CwXP  xp   vss 20f

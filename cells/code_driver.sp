@@ -17,7 +17,7 @@ XP0A  b0 cap0 vdd vdd sg13_lv_pmos w=1u l=0.13u          ; NAND pull-up
 XP0E  b0 en   vdd vdd sg13_lv_pmos w=1u l=0.13u          ; NAND pull-up
 XN0B  s0 b0   vss vss sg13_lv_nmos w=2u l=0.13u          ; drives 8 switch gates and the complement stage
 XP0B  s0 b0   vdd vdd sg13_lv_pmos w=6u l=0.3u           ; 2 nA off at ff_hot against 14 nA at l=0.13u
-XN0C  sb0 s0  m0  vss sg13_lv_nmos w=1u l=0.3u           ; 2 C1 switch gates, edges under 0.7 ns; stacked pair, 2.4 nA off at ff_hot against 10 nA for one
+XN0C  sb0 s0  m0  vss sg13_lv_nmos w=1u l=0.3u           ; stacked pair, 2.4 nA off at ff_hot against 10 nA for one
 XN0D  m0  s0  vss vss sg13_lv_nmos w=1u l=0.3u
 XP0C  sb0 s0  vdd vdd sg13_lv_pmos w=2u l=0.13u          ; on in power-down, holds the PMOS switches off
 

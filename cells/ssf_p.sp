@@ -102,61 +102,6 @@ Cbp3  b3  vss {8*cbp}
 Cwt   top vss {7*cbp}
 .ends ssf_p_c2
 
-* CZ from the output to the input, 25 fixed units in parallel with Cgs of M1.
-* The switched part is weighted 0, 1, 2, 4 (half a unit per code step),
-* because the smallest MIM unit (1.2 um) at full weight moved the zero too far
-* over the codes. Bit 0 switches no unit here.
-.subckt ssf_p_cz top bot s1 s2 s3 vss wu=8u wsw=1u cbp=3f
-XCF1  top bot cap_cmim w={wu} l={wu}                ; unit, square, size set by the instance
-XCF2  top bot cap_cmim w={wu} l={wu}
-XCF3  top bot cap_cmim w={wu} l={wu}
-XCF4  top bot cap_cmim w={wu} l={wu}
-XCF5  top bot cap_cmim w={wu} l={wu}
-XCF6  top bot cap_cmim w={wu} l={wu}
-XCF7  top bot cap_cmim w={wu} l={wu}
-XCF8  top bot cap_cmim w={wu} l={wu}
-XCF9  top bot cap_cmim w={wu} l={wu}
-XCF10 top bot cap_cmim w={wu} l={wu}
-XCF11 top bot cap_cmim w={wu} l={wu}
-XCF12 top bot cap_cmim w={wu} l={wu}
-XCF13 top bot cap_cmim w={wu} l={wu}
-XCF14 top bot cap_cmim w={wu} l={wu}
-XCF15 top bot cap_cmim w={wu} l={wu}
-XCF16 top bot cap_cmim w={wu} l={wu}
-XCF17 top bot cap_cmim w={wu} l={wu}
-XCF18 top bot cap_cmim w={wu} l={wu}
-XCF19 top bot cap_cmim w={wu} l={wu}
-XCF20 top bot cap_cmim w={wu} l={wu}
-XCF21 top bot cap_cmim w={wu} l={wu}
-XCF22 top bot cap_cmim w={wu} l={wu}
-XCF23 top bot cap_cmim w={wu} l={wu}
-XCF24 top bot cap_cmim w={wu} l={wu}
-XCF25 top bot cap_cmim w={wu} l={wu}
-
-* bit 1
-XC1A  top b1 cap_cmim w={wu} l={wu}
-XS1   b1 s1 bot vss sg13_lv_nmos w={wsw} l=0.13u           ; switch width scales with its units
-
-* bit 2
-XC2A  top b2 cap_cmim w={wu} l={wu}
-XC2B  top b2 cap_cmim w={wu} l={wu}
-XS2   b2 s2 bot vss sg13_lv_nmos w={2*wsw} l=0.13u
-
-* bit 3
-XC3A  top b3 cap_cmim w={wu} l={wu}
-XC3B  top b3 cap_cmim w={wu} l={wu}
-XC3C  top b3 cap_cmim w={wu} l={wu}
-XC3D  top b3 cap_cmim w={wu} l={wu}
-XS3   b3 s3 bot vss sg13_lv_nmos w={4*wsw} l=0.13u ng=2
-
-* bottom plates and wiring, wire estimate
-CbpF  bot vss {25*cbp}
-Cbp1  b1  vss {1*cbp}
-Cbp2  b2  vss {2*cbp}
-Cbp3  b3  vss {4*cbp}
-Cwt   top vss {7*cbp}
-.ends ssf_p_cz
-
 * -----------------------------------------------------------------------------
 * Biquad
 * -----------------------------------------------------------------------------
@@ -211,35 +156,39 @@ XM7P  outp g7p  vdd vdd  sg13_lv_pmos w=180u l=0.3u  ng=18   ; 414 uA supplies M
 XM7N  outn g7n  vdd vdd  sg13_lv_pmos w=180u l=0.3u  ng=18   ; matched to XM7P
 XC7P  xp   g7p  cap_cmim w=8.8u l=8.8u                       ; 0.12 pF against Cgg of M7, passes a fifth of vx
 XC7N  xn   g7n  cap_cmim w=8.8u l=8.8u                       ; matched to XC7P
-XR7P  rep  g7p  vss      rppd w=0.5u l=193.8u b=0            ; 100 kohm, bias from the replica, corner near 4 MHz
-XR7N  rep  g7n  vss      rppd w=0.5u l=193.8u b=0            ; matched to XR7P
+XR7P  rep  g7p  vss      rppd w=0.5u l=58.14u b=0            ; 30 kohm, bias from the replica, corner near 12 MHz
+XR7N  rep  g7n  vss      rppd w=0.5u l=58.14u b=0            ; matched to XR7P
 
 * output sources
 XM4P  outp vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; 114 units of 2.5 uA, about the current of M1
 XM4N  outn vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; matched to XM4P
 
 * C1 from X to the output
-XC1P  xp   outp sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.591u wsw=1u cbp=2f     ; 19.7 fF units, sets f0 and Q with C2
-XC1N  xn   outn sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.591u wsw=1u cbp=2f     ; matched to the P side
+XC1P  xp   outp sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.437u wsw=1u cbp=2f     ; 18.1 fF units, sets f0 and Q with C2
+XC1N  xn   outn sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.437u wsw=1u cbp=2f     ; matched to the P side
 
 * C2 from the output to ground
-XC2P  outp vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.615u wsw=4.7u cbp=4f          ; 244 fF units, 2.3 pF fixed, sets f0 and Q
-XC2N  outn vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.615u wsw=4.7u cbp=4f          ; matched to the P side
+XC2P  outp vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.879u wsw=4.7u cbp=4f          ; 254 fF units, 2.4 pF fixed, sets f0 and Q
+XC2N  outn vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.879u wsw=4.7u cbp=4f          ; matched to the P side
 
-* CZ from the output to the input
-XCZP  outp inp  s1 s2 s3 vss ssf_p_cz wu=1.2u wsw=1.1u cbp=0.5f              ; 2.2 fF units, 55 fF fixed, with Cgs of M1 sets the zero
-XCZN  outn inn  s1 s2 s3 vss ssf_p_cz wu=1.2u wsw=1.1u cbp=0.5f              ; matched to the P side
+* CZ from the output to the input, fixed
+* With Cgs of M1 it sets the zero. C1 alone moves the zero with the code as
+* far as the response needs, and switched CZ units moved it too far.
+XCZP  outp inp  cap_cmim w=6.6u l=6.6u                       ; 67 fF
+XCZN  outn inn  cap_cmim w=6.6u l=6.6u                       ; matched to XCZP
 
 * -----------------------------------------------------------------------------
 * Bias, common to both sides
 * -----------------------------------------------------------------------------
 * Every bias starts from vbp or vbn, so it stops with them in power-down.
 
-* X sink gate, a diode stack like the sinks at 1/56 of their current
-XM13  vb3  vb3  d13 vss  sg13_lv_nmos w=4u   l=1u            ; 5.3 uA, sets the stack density
-XM13B d13  vb3  e13 vss  sg13_lv_nmos w=4u   l=1u            ; stack, triode
-XM13C e13  vb3  vss vss  sg13_lv_nmos w=4u   l=1u            ; stack, triode
-XM14  vb3  vbp  vdd vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2    ; 2 units
+* X sink gate, a diode stack like the sinks at 1/14 of their current
+* The six sink gates hold about 4 pF, so the diode runs at 21 uA to charge
+* them within the wake time.
+XM13  vb3  vb3  d13 vss  sg13_lv_nmos w=16u  l=1u    ng=4    ; 21 uA, sets the stack density
+XM13B d13  vb3  e13 vss  sg13_lv_nmos w=16u  l=1u    ng=4    ; stack, triode
+XM13C e13  vb3  vss vss  sg13_lv_nmos w=16u  l=1u    ng=4    ; stack, triode
+XM14  vb3  vbp  vdd vdd  sg13_lv_pmos w=32u  l=0.5u  ng=8    ; 8 units
 
 * cascode gate, 73 mV at tt and 90 mV at ff_hot
 * The bias follows the unit current, so it grows towards ff_hot, where node X
@@ -252,9 +201,10 @@ XMBP  vbw  vbp  vdd vdd  sg13_lv_pmos w=16u  l=0.5u  ng=4    ; 4 units
 XMBW  vbw  vbw  vss vss  sg13_lv_nmos w=2u   l=4u            ; diode matched to XMWP
 
 * push replica
-XM10  rep  rep  vdd vdd  sg13_lv_pmos w=1.5u l=0.3u          ; diode at the length of M7, 3.9 uA for 414 uA in M7
-XM11  rep  vbn  f11 vss  sg13_lv_nmos w=3u   l=0.5u  ng=3    ; stacked pair, a third of the leakage of one device at ff_hot
-XM11B f11  vbn  vss vss  sg13_lv_nmos w=3u   l=0.5u  ng=3    ; stack, triode
+XM10  rep  rep  vdd vdd  sg13_lv_pmos w=5.9u l=0.3u          ; diode at the length of M7, 14 uA for 414 uA in M7
+XM11  rep  vbn  f11 vss  sg13_lv_nmos w=18u  l=0.5u  ng=18   ; stack of three, slews the M7 gates from vdd in 25 ns at wake
+XM11B f11  vbn  h11 vss  sg13_lv_nmos w=18u  l=0.5u  ng=18   ; stack, triode
+XM11C h11  vbn  vss vss  sg13_lv_nmos w=18u  l=0.5u  ng=18   ; stack, triode
 
 * replica off in power-down
 * Left floating, the replica diode sat 0.14 V below vdd at ff_hot and M7
@@ -271,6 +221,8 @@ CwOP  outp vss 30f
 CwON  outn vss 30f
 CwWP  wp   vss 30f                                           ; n-well to substrate and wiring
 CwWN  wn   vss 30f
+CwZP  inp  vss 15f                                           ; bottom plate of XCZP
+CwZN  inn  vss 15f
 CwGP  g2p  vss 4f                                            ; bottom plate of XCSP
 CwGN  g2n  vss 4f
 CwSP  g7p  vss 2f                                            ; bottom plate of XC7P

@@ -183,7 +183,7 @@ XCZN  outn inn  cap_cmim w=6.6u l=6.6u                       ; matched to XCZP
 * Every bias starts from vbp or vbn, so it stops with them in power-down.
 
 * X sink gate, a diode stack like the sinks at 1/14 of their current
-* The six sink gates hold about 4 pF, so the diode runs at 21 uA to charge
+* The six sink gates hold about 5 pF, so the diode runs at 21 uA to charge
 * them within the wake time.
 XM13  vb3  vb3  d13 vss  sg13_lv_nmos w=16u  l=1u    ng=4    ; 21 uA, sets the stack density
 XM13B d13  vb3  e13 vss  sg13_lv_nmos w=16u  l=1u    ng=4    ; stack, triode
@@ -202,7 +202,7 @@ XMBW  vbw  vbw  vss vss  sg13_lv_nmos w=2u   l=4u            ; diode matched to 
 
 * push replica
 XM10  rep  rep  vdd vdd  sg13_lv_pmos w=5.9u l=0.3u          ; diode at the length of M7, 14 uA for 414 uA in M7
-XM11  rep  vbn  f11 vss  sg13_lv_nmos w=18u  l=0.5u  ng=18   ; stack of three, slews the M7 gates from vdd in 25 ns at wake
+XM11  rep  vbn  f11 vss  sg13_lv_nmos w=18u  l=0.5u  ng=18   ; stack of three, 14 uA to slew the M7 gates down from vdd at wake
 XM11B f11  vbn  h11 vss  sg13_lv_nmos w=18u  l=0.5u  ng=18   ; stack, triode
 XM11C h11  vbn  vss vss  sg13_lv_nmos w=18u  l=0.5u  ng=18   ; stack, triode
 

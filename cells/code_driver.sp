@@ -15,7 +15,7 @@ XN0A  b0 cap0 n0  vss sg13_lv_nmos w=1u l=0.13u          ; NAND stack, light loa
 XN0E  n0 en   vss vss sg13_lv_nmos w=1u l=0.13u          ; NAND stack
 XP0A  b0 cap0 vdd vdd sg13_lv_pmos w=1u l=0.13u          ; NAND pull-up
 XP0E  b0 en   vdd vdd sg13_lv_pmos w=1u l=0.13u          ; NAND pull-up
-XN0B  s0 b0   vss vss sg13_lv_nmos w=2u l=0.13u          ; drives 8 switch gates and the complement stage
+XN0B  s0 b0   vss vss sg13_lv_nmos w=2u l=0.13u          ; drives both biquads' switches and the complement stage
 XP0B  s0 b0   vdd vdd sg13_lv_pmos w=6u l=0.3u           ; 2 nA off at ff_hot against 14 nA at l=0.13u
 XN0C  sb0 s0  m0  vss sg13_lv_nmos w=1u l=0.3u           ; stacked pair, 2.4 nA off at ff_hot against 10 nA for one
 XN0D  m0  s0  vss vss sg13_lv_nmos w=1u l=0.3u
@@ -43,7 +43,10 @@ XN2C  sb2 s2  m2  vss sg13_lv_nmos w=1u l=0.3u
 XN2D  m2  s2  vss vss sg13_lv_nmos w=1u l=0.3u
 XP2C  sb2 s2  vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* bit 3
+* bit 3, eight times the switch width of bit 0
+* At its real load in the chain, the slowest edge of s3 and sb3 is 1.4 ns at
+* tt and 1.6 ns at ss_cold (switch_drive bench, schematic), so the bit-0 sizes
+* serve here too.
 XN3A  b3 cap3 n3  vss sg13_lv_nmos w=1u l=0.13u          ; as bit 0
 XN3E  n3 en   vss vss sg13_lv_nmos w=1u l=0.13u
 XP3A  b3 cap3 vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -12,22 +12,67 @@ import klayout.db as db
 # Sizes
 # -----------------------------------------------------------------------------
 # Arrays: nets of the P and N sides, unit side and switch width per unit
-# (um), and the two row patterns (see Capacitor arrays). C2 has ten fixed
-# units a side, the others sixteen.
+# (um), and the four P core rows bottom up (see Capacitor arrays).
 ARRAYS = [
-    # top              bottom             unit   switch  outer       inner
-    (("xp", "xn"),     ("outp", "outn"),  9.85,  16.0,    "F3F12F3F", "2F3FF3F0"),   # C1
-    (("outp", "outn"), ("vss", "vss"),    8.8,   2.0,    "d3F12F3d", "d2F3F3F0"),   # C2
-    (("inp", "inn"),   ("outp", "outn"),  2.47,  1.0,    "F3F12F3F", "2F3FF3F0"),   # CZ
+    # top              bottom             unit    switch  P rows
+    (("xp", "xn"),     ("outp", "outn"),  11.38,  11.0,   ("F3F12F3F", "2F3FF3F0", "dF3FF3F2", "d3F21F3F")),               # C1
+    (("outp", "outn"), ("vss", "vss"),    6.50,   2.0,    ("3213", "3230", "d323", "3123")),                               # C2
+    (("inp", "inn"),   ("outp", "outn"),  1.88,   1.0,    ("F3FF2F1FF3F", "2F3FFFFF3F0", "dF3FFFFF3F2", "F3FF1F2FF3F")),   # CZ
 ]
 SWITCH_LENGTH = 0.13
 
-# Devices: finger width and length (um), fingers a side, rows
-M1_WIDTH, M1_LENGTH, M1_FINGERS           = 5.0,  0.3,  6
-M2_WIDTH, M2_LENGTH, M2_FINGERS           = 10.0, 0.13, 20
-MH_FINGERS                                = 8       # header, in the shunt row with its width and length
-M3_WIDTH, M3_LENGTH, M3_FINGERS, M3_ROWS  = 4.0,  0.5,  80,  4
-M4_WIDTH, M4_LENGTH, M4_FINGERS, M4_ROWS  = 1.0,  0.5,  320, 8
+# Devices: finger width and length (um) and fingers a side
+M1_WIDTH, M1_LENGTH, M1_FINGERS  = 1.0,  0.5,  24
+M2_WIDTH, M2_LENGTH, M2_FINGERS  = 10.0, 0.3,  30
+MH_WIDTH, MH_LENGTH, MH_FINGERS  = 10.0, 0.13, 8        # header, shared by both sides
+M3_WIDTH, M3_LENGTH, M3_FINGERS  = 7.5,  0.13, 26       # two rows, M6 a finger of the same size
+M4_WIDTH, M4_LENGTH, M4_FINGERS  = 1.0,  0.5,  222      # six rows
+M5_WIDTH, M5_LENGTH              = 8.0,  2.0
+M7_WIDTH, M7_LENGTH, M7_FINGERS  = 1.0,  0.5,  2
+M8_WIDTH, M8_LENGTH, M8_FINGERS  = 1.0,  0.5,  4
+M4_ROWS                          = 6
+
+# Resistors: ends, rppd length (um), rows bottom up. The input common-mode
+# resistors are drawn as two halves in series, each on a row of its own.
+RESISTOR_WIDTH = 0.5
+RESISTORS = [
+    # left         right         length
+    ("gate4p",     "vbn",        30.8),     # XR4P
+    ("vbn",        "gate4n",     30.8),     # XR4N
+    ("bias3",      "gate3n",     53.8),     # XR3N
+    ("gate3p",     "bias3",      53.8),     # XR3P
+    ("inp",        "tap1p",      24.2),     # XRSAP
+    ("tap1n",      "inn",        24.2),     # XRSAN
+    ("tap1n",      "gate1n",     2.7),      # XRSBN
+    ("tap1p",      "gate1p",     2.7),      # XRSBP
+    ("inp",        "midp",       192.3 / 2),   # XRIP
+    ("in_cm",      "midp",       192.3 / 2),
+    ("midn",       "in_cm",      192.3 / 2),   # XRIN
+    ("midn",       "inn",        192.3 / 2),
+]
+
+# Single capacitors: top and bottom net, side (um), column, bottom edge
+# (um), and the heights of the top-plate bar and the bottom-plate line (um)
+# in the capacitor row. Bars and lines of one side of the row must not
+# share a height.
+CAPACITORS = [
+    # top       bottom      side    column  y       bar     line
+    ("inp",     "gate1p",   31.58,  -3,     0.0,    10.5,   11.1),     # XCSP
+    ("outp",    "gate3n",   13.11,  -2,     0.0,    6.5,    7.1),      # XCCN
+    ("inp",     "gate3p",   13.11,  -2,     15.11,  18.5,   19.1),     # XCAP
+    ("outp",    "gate4p",   10.87,  -1,     0.0,    2.5,    3.1),      # XC4BP
+    ("inp",     "gate4n",   10.87,  -1,     12.87,  14.5,   15.1),     # XC4AN
+    ("in_cm",   "vss",      18.20,  0,      10.11,  22.6,   23.2),     # XCIC
+    ("gate1p",  "outp",     5.72,   -0.5,   30.31,  33.2,   33.8),     # XCBP
+    ("bias3",   "vdd2",     8.11,   0.5,    0.0,    2.5,    1.9),      # XCD3
+    ("gate1n",  "outn",     5.72,   0.5,    30.31,  33.2,   32.6),     # XCBN
+    ("outn",    "gate4n",   10.87,  1,      0.0,    6.5,    5.9),      # XC4BN
+    ("outn",    "gate3p",   13.11,  2,      0.0,    10.5,   9.9),      # XCCP
+    ("inn",     "gate1n",   31.58,  3,      0.0,    14.5,   13.9),     # XCSN
+    ("inn",     "gate4p",   10.87,  1,      12.87,  18.5,   17.9),     # XC4AP
+    ("inn",     "gate3n",   13.11,  2,      15.11,  22.6,   22.0),     # XCAN
+]
+CAPACITOR_ROW_HEIGHT = 36.03
 
 # -----------------------------------------------------------------------------
 # Kit and layout
@@ -71,8 +116,8 @@ def device(name, **params):
     return layout.create_cell(name, "SG13_dev", params)
 
 
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+def place(cell, x, y, rotation=0):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, snap(x), snap(y))))
 
 
 def stack(x, y, lower, upper, count=1):
@@ -108,7 +153,8 @@ LEVEL = 0.6
 
 
 def islands_of(model, length, islands):
-    return [device(model, w=um(width * len(gates)), l=um(length), ng=str(len(gates))) for width, _, gates in islands]
+    return [device(model, w=um(width * len(gates)), l=um(own[0] if own else length), ng=str(len(gates)))
+            for width, _, gates, *own in islands]
 
 
 def row_width(model, length, islands, gap=0.6):
@@ -124,7 +170,7 @@ def fingers(x, y, model, length, islands, lines, levels, reach, align="left", ga
         edge, sign, step = (y, 1, level) if level >= 0 else (y - islands[0][0], -1, -level - 1)
         return edge, edge + sign * (near + LEVEL * step), edge + sign * (far + LEVEL * step)
 
-    for cell, (width, stripes, gates) in zip(islands_of(model, length, islands), islands):
+    for cell, (width, stripes, gates, *_) in zip(islands_of(model, length, islands), islands):
         place(cell, x, y - width)
         metal = [x + box.center().x for box in boxes(cell, "Metal1")]
         poly = [(x + box.left, x + box.right) for box in boxes(cell, "GatPoly")]
@@ -182,8 +228,14 @@ def paired(units, source, drains, gates, dummy):
 
 
 def abba(count):
-    assert count % 4 == 0, "ABBA needs a multiple of four"
-    return "ABBA" * (count // 4)
+    assert count % 2 == 0, "ABBA needs an even count"
+    return "ABBA" * (count // 4) + "AB" * (count % 4 // 2)
+
+
+# alternating units, each side's centroid in the middle of the row
+def alternate(count, first):
+    other = "B" if first == "A" else "A"
+    return "".join(first if index % 2 == 0 else other for index in range(count))
 
 
 # -----------------------------------------------------------------------------
@@ -211,16 +263,20 @@ def ring(tie, x1, y1, x2, y2):
 # Capacitor arrays
 # -----------------------------------------------------------------------------
 # Core rows bottom up, each read from the left: F fixed units, 0 to 3 the
-# switched bits, d a spare dummy. The P rows are 0, 3, 4 and 7, rows 7 and 4
-# mirror rows 0 and 3, and the N rows mirror the P rows, so that every group
-# but b0 has its centroid in the middle of the array. A ring of dummy units,
-# both plates on vss, surrounds the core. A spare dummy stands only at the
-# end of a row, where it is tied to the ring.
-def rows(outer, inner):
-    for pattern in (outer, inner.replace("0", "d")):
+# switched bits, d a spare dummy. The P rows are 0, 3, 4 and 7, and the N
+# rows mirror the P rows, so that the two sides share their centroids. A
+# ring of dummy units, both plates on vss, surrounds the core. A spare dummy
+# stands only at the end of a row, where it is tied to the ring.
+def rows(patterns):
+    for pattern in patterns:
         assert "d" not in pattern[1:-1], "a spare dummy inside a row"
-    return [("P", outer), ("N", outer[::-1]), ("N", inner[::-1]), ("P", inner),
-            ("P", inner[::-1].replace("0", "d")), ("N", inner.replace("0", "d")), ("N", outer), ("P", outer[::-1])]
+    first, second, third, fourth = patterns
+    return [("P", first), ("N", first[::-1]), ("N", second[::-1]), ("P", second),
+            ("P", third), ("N", third[::-1]), ("N", fourth[::-1]), ("P", fourth)]
+
+
+def array_width(unit, patterns):
+    return (len(patterns[0]) + 1) * (unit + 2.0) + unit
 
 
 BITS = "F3210"                      # Metal2 track slots of a row, bottom up
@@ -231,10 +287,11 @@ BUSES = {"3": 1.3, "2": 2.3, "1": 3.3, "0": 4.3, "F": 6.3}
 SWITCHES = [(1, 1), (2, 1), (4, 2), (8, 4)]     # units and fingers of bits 0 to 3
 
 
-def array(top_nets, bottom_nets, unit, switch, outer, inner, base):
-    pattern_rows = rows(outer, inner)
+def array(top_nets, bottom_nets, unit, switch, patterns, base):
+    pattern_rows = rows(patterns)
     pitch = unit + 2.0
-    size = 9 * pitch + unit
+    outer = len(patterns[0]) + 1
+    size = array_width(unit, patterns)
     x0 = -size / 2
     sides = {"P": 0, "N": 1}
     buses = {"P": {net: x0 - BUSES[net] for net in BITS}, "N": {net: x0 + size + BUSES[net] for net in BITS}}
@@ -268,21 +325,23 @@ def array(top_nets, bottom_nets, unit, switch, outer, inner, base):
     # units and the dummy ring
     y0 = ring_top + 3.0
     cell = device("cmim", w=um(unit), l=um(unit))
-    for column in range(10):
+    for column in range(outer + 1):
         for row in range(10):
             place(cell, x0 + column * pitch, y0 + row * pitch)
 
+    inset = min(0.25, (unit - 1.64) / 2)       # TM1.a on the smallest units
+
     def plates(c1, r1, c2, r2):
         rect("Metal5", x0 + c1 * pitch - 0.6, y0 + r1 * pitch - 0.6, x0 + c2 * pitch + unit + 0.6, y0 + r2 * pitch + unit + 0.6)
-        rect("TopMetal1", x0 + c1 * pitch + 0.25, y0 + r1 * pitch + 0.25, x0 + c2 * pitch + unit - 0.25, y0 + r2 * pitch + unit - 0.25)
+        rect("TopMetal1", x0 + c1 * pitch + inset, y0 + r1 * pitch + inset, x0 + c2 * pitch + unit - inset, y0 + r2 * pitch + unit - inset)
 
-    for c1, r1, c2, r2 in ((0, 0, 9, 0), (0, 9, 9, 9), (0, 0, 0, 9), (9, 0, 9, 9)):
+    for c1, r1, c2, r2 in ((0, 0, outer, 0), (0, 9, outer, 9), (0, 0, 0, 9), (outer, 0, outer, 9)):
         plates(c1, r1, c2, r2)
     for row, (_, pattern) in enumerate(pattern_rows, start=1):
         if pattern[0] == "d":
             plates(0, row, 1, row)
         if pattern[-1] == "d":
-            plates(8, row, 9, row)
+            plates(outer - 1, row, outer, row)
 
     # dummy ring to the switch ring, both plates through one stack
     centre = x0 + 4 * pitch + unit / 2
@@ -294,6 +353,7 @@ def array(top_nets, bottom_nets, unit, switch, outer, inner, base):
     # top plates: TopMetal1 bridges of minimum width along a row, which keep
     # off the bottom plates between the units, out on TopMetal2 over the dummies
     exits = defaultdict(list)
+    bars = defaultdict(list)
     tracks = defaultdict(list)
     for row, (side, pattern) in enumerate(pattern_rows, start=1):
         columns = [column for column, symbol in enumerate(pattern, start=1) if symbol != "d"]
@@ -304,6 +364,7 @@ def array(top_nets, bottom_nets, unit, switch, outer, inner, base):
         stack(x, y, "TopMetal1", "TopMetal2")
         rect("TopMetal2", min(x, trunk) - 1.0, y - 1.0, max(x, trunk) + 1.0, y + 1.0)
         exits[side].append(y)
+        bars[side].append((y, min(x, trunk) - 1.0, max(x, trunk) + 1.0))
 
         # bottom plates: a tab beside each unit, its Via4 0.86 um from the MIM
         for column, symbol in enumerate(pattern, start=1):
@@ -334,49 +395,67 @@ def array(top_nets, bottom_nets, unit, switch, outer, inner, base):
         rect("Metal3", bus - 0.2, row_top + lines[symbol] - 0.2, bus + 0.2, max(ys) + 0.2)
         stack(bus, row_top + lines[symbol], "Metal2", "Metal3")
 
+    # Bars of one side closer than TM2.b on small units are joined
+    for side, items in bars.items():
+        items.sort()
+        for (low, left_a, right_a), (high, left_b, right_b) in zip(items, items[1:]):
+            if high - low < 4.0:
+                rect("TopMetal2", max(left_a, left_b), low, min(right_a, right_b), high)
+
     # TopMetal2 buses down to the trunks
     for side, ys in exits.items():
         net = top_nets[sides[side]]
         rect("TopMetal2", TRUNK[net] - 1.0, min(ys) - 1.0, TRUNK[net] + 1.0, max(ys) + 1.0)
         stack(TRUNK[net], min(ys), "Metal3", "TopMetal2", 2)
         ends[net].append(min(ys))
-    return y0 + size + 0.6
+    return y0 + 9 * pitch + unit + 0.6
 
 
 # -----------------------------------------------------------------------------
 # Devices
 # -----------------------------------------------------------------------------
-# sinks M4 under the followers M1, in one substrate ring
+# sinks M4 under the followers M1 and the cascoded M3 bias sink, then the
+# resistors, in one substrate ring
 def nmos_region(base):
-    sinks = [(net, *paired(side * (M4_FINGERS // M4_ROWS), "vss", {side: net}, {side: "vbn"}, "vss"))
-             for side, net in ((side, {"A": "outp", "B": "outn"}[side]) for side in abba(M4_ROWS))]
+    units = M4_FINGERS // M4_ROWS
+    sinks = [paired(alternate(units, first), "vss", {"A": "outp", "B": "outn"}, {"A": "gate4p", "B": "gate4n"}, "vss")
+             for first in abba(M4_ROWS)]
 
-    # followers: single fingers at the ends, pairs between, a dummy island at each end
-    a_pair, b_pair = (M1_WIDTH, ["outp", "xp", "outp"], ["inp"] * 2), (M1_WIDTH, ["outn", "xn", "outn"], ["inn"] * 2)
+    # followers: single fingers at the ends, pairs between, a dummy island at
+    # each end; the M3 bias sink XM8 and its cascode XM7 beside them
+    a_pair, b_pair = (M1_WIDTH, ["outp", "xp", "outp"], ["gate1p"] * 2), (M1_WIDTH, ["outn", "xn", "outn"], ["gate1n"] * 2)
     dummy = (M1_WIDTH, ["vss", "vss"], ["vss"])
-    followers = ([dummy, (M1_WIDTH, ["outp", "xp"], ["inp"])] + [b_pair, a_pair] * (M1_FINGERS // 2 - 1)
-                 + [b_pair, (M1_WIDTH, ["xp", "outp"], ["inp"]), dummy])
-    half = max(row_width("nmos", M4_LENGTH, [(M4_WIDTH, *sinks[0][1:])]), row_width("nmos", M1_LENGTH, followers)) / 2 + 1.6
+    followers = ([dummy, (M1_WIDTH, ["outp", "xp"], ["gate1p"])] + [b_pair, a_pair] * (M1_FINGERS // 2 - 1)
+                 + [b_pair, (M1_WIDTH, ["xp", "outp"], ["gate1p"]), dummy])
+    sink = (M8_WIDTH, ["vss", "cascode_source"] * (M8_FINGERS // 2) + ["vss"], ["vbn"] * M8_FINGERS, M8_LENGTH)
+    cascode = (M7_WIDTH, ["cascode_source", "bias3"] * (M7_FINGERS // 2) + ["cascode_source"], ["in_cm"] * M7_FINGERS, M7_LENGTH)
+    followers += [sink, cascode]
+    widths = [row_width("nmos", M4_LENGTH, [(M4_WIDTH, *sinks[0])]), row_width("nmos", M1_LENGTH, followers)]
+    widths += [length + 1.0 for *_, length in RESISTORS]
+    half = max(widths) / 2 + 1.6
     tie = half - 0.39
     sides = {"vss": [-tie, tie]}
 
-    # sinks, a row a side, rows in ABBA order
-    y = base + 1.58 + M4_WIDTH + 1.2
-    for net, stripes, gates in sinks:
-        lines = {net: -M4_WIDTH - 0.45, "vss": -M4_WIDTH - 1.0}
-        straps = fingers(0, y, "nmos", M4_LENGTH, [(M4_WIDTH, stripes, gates)], lines, {"vbn": (0,)},
-                         sides | {net: [TRUNK[net]], "vbn": [TRUNK["vbn"]]}, "centre")
+    # sinks, both sides in every row, rows alternately led by either side
+    y = base + 2.8 + M4_WIDTH
+    lines = {"outp": -M4_WIDTH - 0.45, "outn": -M4_WIDTH - 1.0, "vss": -M4_WIDTH - 1.55}
+    trunks = ("outp", "outn", "gate4p", "gate4n")
+    for stripes, gates in sinks:
+        straps = fingers(0, y, "nmos", M4_LENGTH, [(M4_WIDTH, stripes, gates)], lines, {"gate4p": (0,), "gate4n": (1,)},
+                         sides | {net: [TRUNK[net]] for net in trunks}, "centre")
         for x in sides["vss"]:
             stack(x, y + lines["vss"], "Metal1", "Metal2")
-        connect(net, y + lines[net])
-        connect("vbn", straps["vbn"][0][0])
-        y += M4_WIDTH + 2.1
+        for net in trunks:
+            for height in [y + lines[net]] if net in lines else [strap[0] for strap in straps[net]]:
+                connect(net, height)
+        y += M4_WIDTH + 3.3
 
-    # followers, inp contacted above and inn below, so that the two mirror
-    y += -M4_WIDTH - 2.1 + 0.47 + 0.8 + M1_WIDTH
-    lines = {net: -(j + 0.5) * M1_WIDTH / 5 for j, net in enumerate(("outp", "xp", "vss", "xn", "outn"))}
-    trunks = ("outp", "xp", "xn", "outn", "inp", "inn")
-    straps = fingers(0, y, "nmos", M1_LENGTH, followers, lines, {"inp": (0,), "inn": (-1,)},
+    # followers and bias sink, every line below the fingers
+    order = ("outp", "xp", "outn", "xn", "vss", "cascode_source", "bias3")
+    lines = {net: -M1_WIDTH - 0.45 - 0.55 * j for j, net in enumerate(order)}
+    y += -M4_WIDTH - 3.3 + 1.07 + 0.4 + 3.9 + M1_WIDTH
+    trunks = ("outp", "xp", "outn", "xn", "bias3", "gate1p", "gate1n", "vbn", "in_cm")
+    straps = fingers(0, y, "nmos", M1_LENGTH, followers, lines, {"gate1p": (0,), "gate1n": (1,), "vbn": (2,), "in_cm": (3,)},
                      sides | {net: [TRUNK[net]] for net in trunks}, "centre")
     for x in sides["vss"]:
         stack(x, y + lines["vss"], "Metal1", "Metal2")
@@ -384,7 +463,8 @@ def nmos_region(base):
         for height in [y + lines[net]] if net in lines else [strap[0] for strap in straps[net]]:
             connect(net, height)
 
-    ring_top = y + 0.47 + 0.6 + 0.78
+    y = resistors(y + 2.27 + 1.2)
+    ring_top = y + 0.5 + 0.78
     ring("ptap1", -half, base, half, ring_top)
     stack(tie, base + 0.39, "Metal1", "Metal2")
     rect("Metal2", tie, base + 0.24, TRUNK["vss"], base + 0.54)
@@ -392,27 +472,58 @@ def nmos_region(base):
     return ring_top
 
 
-# shunts M2 with the header MH, and the sources M3, in one n-well ring
+# Each resistor lies along x on a row of its own, centred. An end whose line
+# would pass over the other end's via takes the upper track through a Metal1
+# jog. The halves of a split resistor are joined by Metal1 at their shared end.
+def resistors(base):
+    mids = defaultdict(list)
+    y = base
+    for left, right, length in RESISTORS:
+        x = -length / 2
+        place(device("rppd", w=um(RESISTOR_WIDTH), l=um(length), b="0"), x, y + RESISTOR_WIDTH / 2, 3)
+        pads = {"left": (left, x - 0.28, right), "right": (right, x + length + 0.28, left)}
+        for end, (net, pad, other) in pads.items():
+            if net not in TRUNK:
+                mids[net].append((pad, y))
+                continue
+            crossing = (TRUNK[net] > pad) == (end == "left") and other in TRUNK
+            track = y + 0.75 if crossing else y
+            if crossing:
+                rect("Metal1", pad - 0.15, y, pad + 0.15, track + 0.15)
+            stack(pad, track, "Metal1", "Metal2")
+            rect("Metal2", min(pad, TRUNK[net]) - 0.15, track - 0.15, max(pad, TRUNK[net]) + 0.15, track + 0.15)
+            connect(net, track)
+        y += 2.0
+    for points in mids.values():
+        (pad, low), (_, high) = points
+        rect("Metal1", pad - 0.15, low - 0.15, pad + 0.15, high + 0.15)
+    return y - 2.0
+
+
+# shunts M2 between the halves of the header MH, the sources M3 with their
+# replica XM6, and the level-shift sources XM5, in one n-well ring
 def pmos_region(base):
-    header = ["vdd2", "vdd"] * (MH_FINGERS // 4)
-    stripes, gates = ["vdd2"] + header + ["vdd2"], ["vdd2"] + ["enb"] * (MH_FINGERS // 2)
+    header = (MH_WIDTH, ["vdd2", "vdd"] * (MH_FINGERS // 4) + ["vdd2"], ["enb"] * (MH_FINGERS // 2), MH_LENGTH)
+    stripes, gates = ["vdd2"], []
     for side in abba(M2_FINGERS):
         stripes += [{"A": "outp", "B": "outn"}[side], "vdd2"]
         gates += [{"A": "xp", "B": "xn"}[side]] * 2
-    stripes += header[::-1] + ["vdd2"]
-    gates += ["enb"] * (MH_FINGERS // 2) + ["vdd2"]
-    shunts = [(M2_WIDTH, stripes, gates)]
-    sources = [(net, *paired(side * (M3_FINGERS // M3_ROWS), "vdd", {side: net}, {side: "vbp"}, "vdd"))
-               for side, net in ((side, {"A": "xp", "B": "xn"}[side]) for side in abba(M3_ROWS))]
-    half = max(row_width("pmos", M2_LENGTH, shunts), row_width("pmos", M3_LENGTH, [(M3_WIDTH, *sources[0][1:])])) / 2 + 2.2
+    shunts = [header, (M2_WIDTH, stripes, gates), header]
+    units = M3_FINGERS // 2
+    replica = (M3_WIDTH, ["vdd2", "vdd2", "bias3"], ["vdd2", "bias3"])
+    spare = (M3_WIDTH, ["vdd2", "vdd2", "vdd2"], ["vdd2", "vdd2"])
+    sources = [[(M3_WIDTH, *paired(alternate(units, first), "vdd2", {"A": "xp", "B": "xn"}, {"A": "gate3p", "B": "gate3n"}, "vdd2")),
+                island] for first, island in (("A", spare), ("B", replica))]
+    level_shift = [(M5_WIDTH, ["tap1p", "vdd", "tap1n"], ["vbp", "vbp"])]
+    half = max(row_width("pmos", M2_LENGTH, shunts), row_width("pmos", M3_LENGTH, sources[0])) / 2 + 2.2
     tie = half - 0.5
     sides = {"vdd": [-tie, tie]}
 
     # shunts and header: xp contacted above, xn below, and the header at both
-    # ends of its fingers, so that the two sides see the same neighbours
+    # ends, so that the two sides see the same neighbours
     y = base + 2.8 + M2_WIDTH
     lines = {net: -(j + 0.5) * M2_WIDTH / 4 for j, net in enumerate(("outp", "vdd", "vdd2", "outn"))}
-    trunks = ("outp", "outn", "xp", "xn", "enb")
+    trunks = ("outp", "outn", "xp", "xn", "enb", "vdd2")
     straps = fingers(0, y, "pmos", M2_LENGTH, shunts, lines, {"xp": (0,), "xn": (-1,), "enb": (1, -2)},
                      sides | {net: [TRUNK[net]] for net in trunks}, "centre")
     for x in sides["vdd"]:
@@ -421,44 +532,103 @@ def pmos_region(base):
         for height in [y + lines[net]] if net in lines else [strap[0] for strap in straps[net]]:
             connect(net, height)
 
-    # current sources, a row a side, rows in ABBA order
-    y += 0.47 + LEVEL + 0.6 + M3_WIDTH
-    for net, stripes, gates in sources:
-        lines = {net: -M3_WIDTH / 4, "vdd": -M3_WIDTH * 3 / 4}
-        straps = fingers(0, y, "pmos", M3_LENGTH, [(M3_WIDTH, stripes, gates)], lines, {"vbp": (0,)},
-                         sides | {net: [TRUNK[net]], "vbp": [TRUNK["vbp"]]}, "centre")
-        for x in sides["vdd"]:
-            stack(x, y + lines["vdd"], "Metal1", "Metal2")
-        connect(net, y + lines[net])
-        connect("vbp", straps["vbp"][0][0])
-        y += M3_WIDTH + 1.0
+    # sources, both sides in each of two rows; gate3p contacted above, gate3n below
+    y += 1.07 + 0.4 + 0.47 + M3_WIDTH
+    lines = {net: -(j + 0.5) * M3_WIDTH / 4 for j, net in enumerate(("xp", "vdd2", "xn", "bias3"))}
+    trunks = ("xp", "xn", "vdd2", "gate3p", "gate3n", "bias3")
+    for islands in sources:
+        straps = fingers(0, y, "pmos", M3_LENGTH, islands, lines, {"gate3p": (0,), "gate3n": (-1,), "bias3": (1,)},
+                         {net: [TRUNK[net]] for net in trunks}, "centre")
+        for net in trunks:
+            heights = [strap[0] for strap in straps.get(net, [])]
+            if net in lines and any(net in island[1] for island in islands):
+                heights.append(y + lines[net])
+            for height in heights:
+                connect(net, height)
+        y += M3_WIDTH + 2.0
 
-    ring_top = y - M3_WIDTH - 1.0 + 0.47 + 1.2 + 1.0
+    # level-shift sources
+    y += -M3_WIDTH - 2.0 + 1.07 + 0.6 + M5_WIDTH
+    lines = {net: -(j + 0.5) * M5_WIDTH / 3 for j, net in enumerate(("tap1p", "vdd", "tap1n"))}
+    trunks = ("tap1p", "tap1n", "vbp")
+    straps = fingers(0, y, "pmos", M5_LENGTH, level_shift, lines, {"vbp": (0,)},
+                     sides | {net: [TRUNK[net]] for net in trunks}, "centre")
+    for x in sides["vdd"]:
+        stack(x, y + lines["vdd"], "Metal1", "Metal2")
+    for net in trunks:
+        for height in [y + lines[net]] if net in lines else [strap[0] for strap in straps[net]]:
+            connect(net, height)
+
+    ring_top = y + 0.47 + 1.2 + 1.0
     ring("ntap1", -half, base, half, ring_top)
     label("vdd", "Metal1", -tie, base + 0.5)
     return ring_top
 
 
+# Single capacitors in columns, the P side mirrored to the N side. Each top
+# plate leaves on TopMetal2 to its trunk, like the array rows; each bottom
+# plate through a tab on the trunk side and a Metal2 line.
+def capacitor_row(base):
+    widths = defaultdict(float)
+    for *_, side, column, _, _, _ in CAPACITORS:
+        if column == int(column):
+            widths[abs(column)] = max(widths[abs(column)], side)
+
+    def centre(column, side):
+        sign = 1 if column > 0 else -1
+        if column != int(column):
+            return sign * (widths[0] - side) / 2
+        return sign * (widths[0] / 2 + sum(widths[k] + 2.0 for k in range(1, abs(column))) + 2.0 + widths[abs(column)] / 2) if column else 0.0
+
+    for top_net, bottom_net, side, column, bottom, bar, line in CAPACITORS:
+        x = centre(column, side)
+        left = x - side / 2
+        place(device("cmim", w=um(side), l=um(side)), left, base + bottom)
+
+        # top plate
+        trunk = TRUNK[top_net]
+        stack(x, base + bar, "TopMetal1", "TopMetal2")
+        rect("TopMetal2", min(x, trunk) - 1.0, base + bar - 1.0, max(x, trunk) + 1.0, base + bar + 1.0)
+        stack(trunk, base + bar, "Metal3", "TopMetal2", 2)
+        ends[top_net].append(base + bar)
+
+        # bottom plate
+        y = base + line
+        if trunk < 0:
+            tab, edge, plate = left - 0.955, left - 1.1, left - 0.6
+        else:
+            tab, edge, plate = left + side + 0.955, left + side + 1.1, left + side + 0.6
+        rect("Metal5", edge, y - 0.15, plate, y + 0.15)
+        stack(tab, y, "Metal2", "Metal5")
+        for layer in ("Metal3", "Metal4"):
+            rect(layer, tab - 0.25, y - 0.15, tab + 0.25, y + 0.15)
+        rect("Metal2", min(tab, TRUNK[bottom_net]) - 0.15, y - 0.15, max(tab, TRUNK[bottom_net]) + 0.15, y + 0.15)
+        connect(bottom_net, y)
+    return base + CAPACITOR_ROW_HEIGHT + 0.6
+
+
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
-# Devices at the bottom, the arrays above them from CZ up to C1. P nets run in
-# Metal3 trunks on the left, N nets, vss and the bias lines on the right, and
-# every trunk ends in its port at the bottom edge.
-X0 = max(9 * (unit + 2.0) + unit for _, _, unit, *_ in ARRAYS) / 2 + 8.5
-LEFT = ["outp", "xp", "inp", "s0", "s1", "s2", "s3"]
-RIGHT = ["outn", "xn", "inn", "vss", "vbp", "vbn", "enb"]
-OFFSETS = [0, 4, 8, 11, 13, 15, 17]       # signal trunks 4 um apart, to cut their coupling
+# Devices at the bottom, the single capacitors above them, then the arrays
+# from CZ up to C1. P nets run in Metal3 trunks on the left, N nets, vss and
+# the bias lines on the right, and every port trunk ends at the bottom edge.
+X0 = max(array_width(unit, patterns) for _, _, unit, _, patterns in ARRAYS) / 2 + 8.5
+LEFT = ["outp", "xp", "inp", "s0", "s1", "s2", "s3", "gate1p", "tap1p", "gate3p", "gate4p", "in_cm"]
+RIGHT = ["outn", "xn", "inn", "vss", "vbp", "vbn", "enb", "gate1n", "tap1n", "gate3n", "gate4n", "bias3", "vdd2"]
+OFFSETS = [0, 4, 8, 11, 13, 15, 17, 19, 21, 23, 25, 27, 29]       # signal trunks 4 um apart, to cut their coupling
 TRUNK = {net: -X0 - step for net, step in zip(LEFT, OFFSETS)} | {net: X0 + step for net, step in zip(RIGHT, OFFSETS)}
+PORTS = ["inp", "inn", "outp", "outn", "s0", "s1", "s2", "s3", "vbn", "vbp", "enb", "vss"]
 ends = defaultdict(list)
 
 height = nmos_region(0)
 height = pmos_region(height + 2.0)
-for top_nets, bottom_nets, unit, switch, outer, inner in reversed(ARRAYS):
-    height = array(top_nets, bottom_nets, unit, switch, outer, inner, height + 2.0)
+height = capacitor_row(height + 2.0)
+for top_nets, bottom_nets, unit, switch, patterns in reversed(ARRAYS):
+    height = array(top_nets, bottom_nets, unit, switch, patterns, height + 2.0)
 
 for net, x in TRUNK.items():
-    port = net not in ("xp", "xn")
+    port = net in PORTS
     rect("Metal3", x - 0.3, 0 if port else min(ends[net]) - 0.5, x + 0.3, max(ends[net]) + 0.5)
     if port:
         label(net, "Metal3", x, 0.5)

@@ -150,6 +150,7 @@ def connect(net, height):
 # in reach. A finger whose gate and stripes share one net is a dummy, tied to
 # its outer stripe.
 LEVEL = 0.6
+PMOS_GAP = 1.0      # pSD.b between islands
 
 
 def islands_of(model, length, islands):
@@ -257,6 +258,16 @@ def ring(tie, x1, y1, x2, y2):
     if tie == "ntap1":
         rect("NWell", x1 - 0.24, y1 - 0.24, x2 + 0.24, y2 + 0.24)
     return side / 2
+
+
+# A tie strip across a ring keeps every device within the 20 um of LU.a
+# and LU.b; its Metal1 joins the ring's sides.
+def strip(tie, x1, x2, y):
+    side = 1.0 if tie == "ntap1" else 0.78
+    inset = side + 0.6
+    place(device(tie, w=um(x2 - x1 - 2 * inset), l=um(side)), x1 + inset, y)
+    rect("Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + side - 0.08)
+    return y + side
 
 
 # -----------------------------------------------------------------------------
@@ -463,8 +474,9 @@ def nmos_region(base):
         for height in [y + lines[net]] if net in lines else [strap[0] for strap in straps[net]]:
             connect(net, height)
 
-    y = resistors(y + 2.27 + 1.2)
-    ring_top = y + 0.5 + 0.78
+    y = strip("ptap1", -half, half, y + 2.27 + 0.4)
+    y = resistors(y + 1.2)
+    ring_top = y + 1.2 + 0.78
     ring("ptap1", -half, base, half, ring_top)
     stack(tie, base + 0.39, "Metal1", "Metal2")
     rect("Metal2", tie, base + 0.24, TRUNK["vss"], base + 0.54)
@@ -515,7 +527,7 @@ def pmos_region(base):
     sources = [[(M3_WIDTH, *paired(alternate(units, first), "vdd2", {"A": "xp", "B": "xn"}, {"A": "gate3p", "B": "gate3n"}, "vdd2")),
                 island] for first, island in (("A", spare), ("B", replica))]
     level_shift = [(M5_WIDTH, ["tap1p", "vdd", "tap1n"], ["vbp", "vbp"])]
-    half = max(row_width("pmos", M2_LENGTH, shunts), row_width("pmos", M3_LENGTH, sources[0])) / 2 + 2.2
+    half = max(row_width("pmos", M2_LENGTH, shunts, PMOS_GAP), row_width("pmos", M3_LENGTH, sources[0], PMOS_GAP)) / 2 + 2.2
     tie = half - 0.5
     sides = {"vdd": [-tie, tie]}
 
@@ -525,7 +537,7 @@ def pmos_region(base):
     lines = {net: -(j + 0.5) * M2_WIDTH / 4 for j, net in enumerate(("outp", "vdd", "vdd2", "outn"))}
     trunks = ("outp", "outn", "xp", "xn", "enb", "vdd2")
     straps = fingers(0, y, "pmos", M2_LENGTH, shunts, lines, {"xp": (0,), "xn": (-1,), "enb": (1, -2)},
-                     sides | {net: [TRUNK[net]] for net in trunks}, "centre")
+                     sides | {net: [TRUNK[net]] for net in trunks}, "centre", PMOS_GAP)
     for x in sides["vdd"]:
         stack(x, y + lines["vdd"], "Metal1", "Metal2")
     for net in trunks:
@@ -533,12 +545,13 @@ def pmos_region(base):
             connect(net, height)
 
     # sources, both sides in each of two rows; gate3p contacted above, gate3n below
-    y += 1.07 + 0.4 + 0.47 + M3_WIDTH
+    y = strip("ntap1", -half, half, y + 1.07 + 0.5)
+    y += 0.5 + 0.47 + M3_WIDTH
     lines = {net: -(j + 0.5) * M3_WIDTH / 4 for j, net in enumerate(("xp", "vdd2", "xn", "bias3"))}
     trunks = ("xp", "xn", "vdd2", "gate3p", "gate3n", "bias3")
     for islands in sources:
         straps = fingers(0, y, "pmos", M3_LENGTH, islands, lines, {"gate3p": (0,), "gate3n": (-1,), "bias3": (1,)},
-                         {net: [TRUNK[net]] for net in trunks}, "centre")
+                         {net: [TRUNK[net]] for net in trunks}, "centre", PMOS_GAP)
         for net in trunks:
             heights = [strap[0] for strap in straps.get(net, [])]
             if net in lines and any(net in island[1] for island in islands):

@@ -61,7 +61,7 @@ Every figure in this table comes from one sign-off run on 2026-12-22 at 22:33 UT
 | offset, sigma of 30 mismatch samples | <= 4 mV | 2.86 mV | | schematic | met |
 | cm_shift, ssf_p output less input CM | +-100 mV | 18.7 mV | 50.5 mV (ss_cold) | schematic | met |
 | trimmed_cutoff, trim at 27 C and 1.2 V | 225 to 275 MHz | 247.3 MHz | 247.3 MHz (tt) | schematic | met |
-| trim_span, ssf_n alone | >= 1.70 | 1.809 | 1.809 (tt) | extracted | met |
+| trim_span, ssf_n alone | >= 1.70 | 1.789 | 1.766 (ff_hot) | extracted | met |
 | wake, enable to 0.5 dB at 25 MHz | <= 150 ns | 37.1 ns | 64.2 ns (ss_cold) | schematic | met |
 | wake_stretch | <= 50 ns | 37.1 ns | 64.2 ns (ss_cold) | schematic | stretch, missed at ss_cold |
 | pd_current, analog and logic | <= 2 uA | | 1.79 uA (ff_hot) | schematic and gates | met |
@@ -153,7 +153,7 @@ Every locked row is met at every crossing (run of 2026-12-22, 22:40 UTC, schemat
 
 ## 9 Layout of the first biquad
 
-`ssf_n` is drawn by one KLayout Python script (`layout/ssf_n.py`) from the kit's parametric cells, because KLayout has no Tcl binding. The followers and shunts of the two sides are interdigitated with dummies, the current sources are matched between the sides, and each of the three capacitor arrays places the P and N units in a common-centroid pattern inside a ring of dummy units. The cell is 168.1 um by 415.6 um (69,866 um2 with its rings), with 18,056 um2 of MIM. It is clean in the kit's DRC and matches in LVS, and trim_span reads 1.809 to 1.811 over the three corners (`signoff run signoff/ssf_n.toml`, extracted). The picture is drawn from a fresh GDS by `make layout-picture`.
+`ssf_n` is drawn by one KLayout Python script (`layout/ssf_n.py`) from the kit's parametric cells, because KLayout has no Tcl binding. The followers, sinks, shunts and M3 sources of the two sides are interdigitated in shared rows with dummies at their ends, the header is split between both ends of the shunt row, and the replica XM6 sits in the second M3 row. The rppd resistors lie in matched P and N rows, the input common-mode resistors as two halves in series. The single capacitors form one row between the devices and the arrays, its N half a mirror of its P half, and each of the three capacitor arrays places the P and N units in a common-centroid pattern inside a ring of dummy units. The cell is 206.1 um by 466.9 um (96,226 um2 with its rings), with 19,562 um2 of MIM. It is clean in the kit's DRC and matches in LVS, and trim_span reads 1.766 to 1.826 over the three corners (`signoff run signoff/ssf_n.toml`, extracted). The picture is drawn from a fresh GDS by `make layout-picture`.
 
 ![Layout of ssf_n](doc/ssf_n_layout.png)
 

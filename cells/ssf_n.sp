@@ -178,8 +178,8 @@ XCAP   inp            gate3p         cap_cmim w=13.11u l=13.11u                 
 XCAN   inn            gate3n         cap_cmim w=13.11u l=13.11u                                     ; matched to XCAP
 XCCP   outn           gate3p         cap_cmim w=13.11u l=13.11u                                     ; matched to XCAP
 XCCN   outp           gate3n         cap_cmim w=13.11u l=13.11u                                     ; matched to XCAP
-XR3P   bias3          gate3p         vss            rppd w=0.5u l=53.8u b=0                         ; 28 kohm, 15 ns with the gate capacitance
-XR3N   bias3          gate3n         vss            rppd w=0.5u l=53.8u b=0                         ; matched to XR3P
+XR3P   bias3          gate3p         vss            rppd w=0.5u l=26.9u b=0                         ; 14 kohm, half of 28 gives 20 ns less wake at ss_cold
+XR3N   bias3          gate3n         vss            rppd w=0.5u l=26.9u b=0                         ; matched to XR3P
 
 * M3 gate bias
 XM6    bias3          bias3          vdd2           vdd            sg13_lv_pmos w=7.5u l=0.13u      ; one M3 finger at 10.1 uA
@@ -199,8 +199,8 @@ XC4AP  inn            gate4p         cap_cmim w=10.87u l=10.87u                 
 XC4AN  inp            gate4n         cap_cmim w=10.87u l=10.87u                                     ; matched to XC4AP
 XC4BP  outp           gate4p         cap_cmim w=10.87u l=10.87u                                     ; matched to XC4AP
 XC4BN  outn           gate4n         cap_cmim w=10.87u l=10.87u                                     ; matched to XC4AP
-XR4P   vbn            gate4p         vss            rppd w=0.5u l=30.8u b=0                         ; 16 kohm, 16 ns with the gate capacitance
-XR4N   vbn            gate4n         vss            rppd w=0.5u l=30.8u b=0                         ; matched to XR4P
+XR4P   vbn            gate4p         vss            rppd w=0.5u l=15.4u b=0                         ; 8 kohm, settles the sink gates within the wake
+XR4N   vbn            gate4n         vss            rppd w=0.5u l=15.4u b=0                         ; matched to XR4P
 
 * cascode gate of the M3 bias
 XRIP   inp            in_cm          vss            rppd w=0.5u l=192.3u b=0                        ; 100 kohm, common mode of the pins for XM7

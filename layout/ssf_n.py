@@ -37,10 +37,10 @@ M4_ROWS                          = 6
 RESISTOR_WIDTH = 0.5
 RESISTORS = [
     # left         right         length
-    ("gate4p",     "vbn",        30.8),     # XR4P
-    ("vbn",        "gate4n",     30.8),     # XR4N
-    ("bias3",      "gate3n",     53.8),     # XR3N
-    ("gate3p",     "bias3",      53.8),     # XR3P
+    ("gate4p",     "vbn",        15.4),     # XR4P
+    ("vbn",        "gate4n",     15.4),     # XR4N
+    ("bias3",      "gate3n",     26.9),     # XR3N
+    ("gate3p",     "bias3",      26.9),     # XR3P
     ("inp",        "tap1p",      24.2),     # XRSAP
     ("tap1n",      "inn",        24.2),     # XRSAN
     ("tap1n",      "gate1n",     2.7),      # XRSBN

@@ -31,7 +31,9 @@ set named {
     {bias xm6}            "start-up sense, pulls the start node to vss in triode once the core runs"
     {bias xm20}           "slew-boost replica, its output rests at vss at the operating point"
     {bias xm25}           "slew-boost replica, its output rests at vdd at the operating point"
-    {ssf_p xm6?}          "lower half of a stacked sink, one long device in two parts"
+    {ssf_p xm11[bc]}      "lower two devices of the replica sink stack, one long device in three parts"
+    {ssf_p xm13*}         "sink gate replica, the cascode's drain sits on the lower gate, below saturation at ff_hot"
+    {ssf_p xm18}          "replica power-down switch, on in triode while the bias runs"
 }
 
 # -----------------------------------------------------------------------------

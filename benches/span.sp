@@ -36,7 +36,7 @@ Xcode  cap0 cap1 cap2 cap3 s0 s1 s2 s3 sb0 sb1 sb2 sb3 en vdd 0 code_driver
 
 * first biquad, loaded by the second and the rest of the path
 Xdut   inp inn mp mn s0 s1 s2 s3 vbn vbp enb vdd 0 ssf_n
-Xnext  mp mn fp fn s0 s1 s2 s3 sb0 sb1 sb2 sb3 vbn vbp vdd 0 ssf_p
+Xnext  mp mn fp fn s0 s1 s2 s3 sb0 sb1 sb2 sb3 vbn vbp enb vdd 0 ssf_p
 Xbuf   fp fn outp outn vbn enb vdd 0 buffer
 Xload  outp outn mixer_load
 

@@ -11,7 +11,7 @@ Xcode   cap0 cap1 cap2 cap3 s0 s1 s2 s3 sb0 sb1 sb2 sb3 en vdd vss code_driver
 * signal path
 Xatten  inp inn test vdd vss                           atten
 Xssfn   inp inn mp mn s0 s1 s2 s3 vbn vbp enb vdd vss  ssf_n
-Xssfp   mp mn fp fn s0 s1 s2 s3 sb0 sb1 sb2 sb3 vbn vbp vdd vss ssf_p
+Xssfp   mp mn fp fn s0 s1 s2 s3 sb0 sb1 sb2 sb3 vbn vbp enb vdd vss ssf_p
 Xbuffer fp fn outp outn vbn enb vdd vss                buffer
 
 * detector

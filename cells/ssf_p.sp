@@ -109,14 +109,17 @@ Cwt   top vss {7*cbp}
 * response, so each one runs at a low gm/Id: the followers near 9 S/A, the
 * shunt M2 near 3.5 S/A behind a level shift, and the push device M7 beside
 * it. M7 and M2 form a class-AB pair on each output.
-.subckt ssf_p inp inn outp outn s0 s1 s2 s3 sb0 sb1 sb2 sb3 vbn vbp vdd vss
+.subckt ssf_p inp inn outp outn s0 s1 s2 s3 sb0 sb1 sb2 sb3 vbn vbp enb vdd vss
 
 * followers M1, each in its own well
 * The well sits 0.16 V below the source (tt), which lowers Vsg by about 30 mV
 * so that M1 reaches 9 S/A without lifting the output common mode. The forward
 * bias reaches 0.2 V at ff_hot, where the well draws under 1 nA.
-XM1P  dp   inp  outp wp  sg13_lv_pmos w=64u  l=0.3u  ng=8    ; gm1 2.7 mS at 289 uA (tt), 12 S/A at ss_cold keeps the swing within the bias
-XM1N  dn   inn  outn wn  sg13_lv_pmos w=64u  l=0.3u  ng=8    ; matched to XM1P
+* The drain goes straight to X. A cascode under M1 left it in triode at the
+* signal peaks and set the 25 MHz HD3, while X has to swing by 0.2 V at
+* 200 MHz.
+XM1P  xp   inp  outp wp  sg13_lv_pmos w=64u  l=0.3u  ng=8    ; gm1 2.75 mS at 289 uA (tt), Vsd 0.43 V, 141 mV of margin at ff_hot
+XM1N  xn   inn  outn wn  sg13_lv_pmos w=64u  l=0.3u  ng=8    ; matched to XM1P
 XRWP  outp wp   vss      rppd w=0.5u l=29.07u b=0            ; 15 kohm at 10.7 uA, 0.16 V of well bias
 XRWN  outn wn   vss      rppd w=0.5u l=29.07u b=0            ; matched to XRWP
 XCWP  outp wp   cap_cmim w=14u l=14u                         ; 0.3 pF, holds the well on the source above 1 MHz
@@ -124,39 +127,38 @@ XCWN  outn wn   cap_cmim w=14u l=14u                         ; matched to XCWP
 XMWP  wp   vbw  vss vss  sg13_lv_nmos w=2u   l=4u            ; long sink, 1.2 uS keeps the well within 2% of the source at DC
 XMWN  wn   vbw  vss vss  sg13_lv_nmos w=2u   l=4u            ; matched to XMWP
 
-* follower cascodes, well on vdd
-* The raised threshold and the gate bias v5g put the drain of M1 near 0.6 V,
-* which leaves node X room for its swing below it.
-XM5P  xp   v5g  dp  vdd  sg13_lv_pmos w=240u l=0.13u ng=24   ; 20 S/A, drain of M1 at 0.60 V (tt)
-XM5N  xn   v5g  dn  vdd  sg13_lv_pmos w=240u l=0.13u ng=24   ; matched to XM5P
+* node X sinks, cascoded
+* The conductance at X sets the damping. The cascode gives about 23 uS against
+* 84 uS of the former triode stack, which with the drain conductance of M1
+* (73 uS) keeps Q at 1.66. The cascode is short and only half as wide as the
+* lower device, because its drain capacitance sits on X.
+XM3P  xp   vb3c sp  vss  sg13_lv_nmos w=224u l=0.25u ng=56   ; 296 uA for M1 and the level shift, 63 mV of margin (tt), 83 mV (ff_hot)
+XM3N  xn   vb3c sn  vss  sg13_lv_nmos w=224u l=0.25u ng=56   ; matched to XM3P
+XM6P  sp   vb3  vss vss  sg13_lv_nmos w=448u l=1u    ng=112  ; 20 S/A, Vds 0.21 V at every corner, 59 mV of margin at ff_hot
+XM6N  sn   vb3  vss vss  sg13_lv_nmos w=448u l=1u    ng=112  ; matched to XM6P
 
-* node X sinks, stacks of three 1 um devices
-* The lower two devices of each stack run in triode as part of one long
-* device. The stack gives 0.23 S/A of output conductance at 0.36 V, where a
-* single device gave 0.8, and node X conductance sets the damping.
-XM3P  xp   vb3  sp  vss  sg13_lv_nmos w=224u l=1u    ng=56   ; 296 uA for M1 and the level shift, top of the stack
-XM6P  sp   vb3  tp  vss  sg13_lv_nmos w=224u l=1u    ng=56   ; stack, triode
-XM8P  tp   vb3  vss vss  sg13_lv_nmos w=224u l=1u    ng=56   ; stack, triode
-XM3N  xn   vb3  sn  vss  sg13_lv_nmos w=224u l=1u    ng=56   ; matched to XM3P
-XM6N  sn   vb3  tn  vss  sg13_lv_nmos w=224u l=1u    ng=56   ; matched to XM6P
-XM8N  tn   vb3  vss vss  sg13_lv_nmos w=224u l=1u    ng=56   ; matched to XM8P
+* X held low in power-down
+XMZP  xp   enb  vss vss  sg13_lv_nmos w=0.5u l=0.13u         ; clamp, off while running, 1.5 nA at ff_hot
+XMZN  xn   enb  vss vss  sg13_lv_nmos w=0.5u l=0.13u         ; matched to XMZP
 
 * shunt M2 on vss, its gate shifted above X
-XM2P  outp g2p  vss vss  sg13_lv_nmos w=3u   l=0.3u          ; gm2 1.4 mS at 398 uA (tt), 5.3 S/A at ss_cold
+XM2P  outp g2p  vss vss  sg13_lv_nmos w=3u   l=0.3u          ; gm2 1.4 mS at 408 uA (tt), 5.3 S/A at ss_cold
 XM2N  outn g2n  vss vss  sg13_lv_nmos w=3u   l=0.3u          ; matched to XM2P
 XM9P  g2p  vbp  vdd vdd  sg13_lv_pmos w=12u  l=0.5u  ng=3    ; 3 units, 7.5 uA through the shift resistor
 XM9N  g2n  vbp  vdd vdd  sg13_lv_pmos w=12u  l=0.5u  ng=3    ; matched to XM9P
-XR2P  g2p  xp   vss      rppd w=0.5u l=125.58u b=0           ; 65 kohm, 0.48 V of shift, X at 0.36 V (tt)
-XR2N  g2n  xn   vss      rppd w=0.5u l=125.58u b=0           ; matched to XR2P
+XR2P  g2p  xp   vss      rppd w=0.5u l=115u b=0              ; 59 kohm, 0.44 V of shift, X at 0.41 V (tt) and 0.43 V (ss_cold)
+XR2N  g2n  xn   vss      rppd w=0.5u l=115u b=0              ; matched to XR2P
 XCSP  xp   g2p  cap_cmim w=11.5u l=11.5u                     ; 0.2 pF, passes vx to the gate above 12 MHz
 XCSN  xn   g2n  cap_cmim w=11.5u l=11.5u                     ; matched to XCSP
 
 * push devices M7 from vdd, gates coupled from X
-XM7P  outp g7p  vdd vdd  sg13_lv_pmos w=180u l=0.3u  ng=18   ; 414 uA supplies M2, gm7 5.1 mS at 12 S/A, 0.1 V of drain room at ss_cold
+* M7 takes a larger share of the C2 current than M2, which lowers the swing
+* that X needs at 200 MHz.
+XM7P  outp g7p  vdd vdd  sg13_lv_pmos w=180u l=0.3u  ng=18   ; 420 uA supplies M2, gm7 5.1 mS at 12 S/A, 0.1 V of drain room at ss_cold
 XM7N  outn g7n  vdd vdd  sg13_lv_pmos w=180u l=0.3u  ng=18   ; matched to XM7P
-XC7P  xp   g7p  cap_cmim w=8.8u l=8.8u                       ; 0.12 pF against Cgg of M7, passes a fifth of vx
-XC7N  xn   g7n  cap_cmim w=8.8u l=8.8u                       ; matched to XC7P
-XR7P  rep  g7p  vss      rppd w=0.5u l=58.14u b=0            ; 30 kohm, bias from the replica, corner near 12 MHz
+XC7P  xp   g7p  cap_cmim w=16u l=16u                         ; 0.39 pF against Cgg of M7, passes over half of vx
+XC7N  xn   g7n  cap_cmim w=16u l=16u                         ; matched to XC7P
+XR7P  rep  g7p  vss      rppd w=0.5u l=58.14u b=0            ; 30 kohm, bias from the replica
 XR7N  rep  g7n  vss      rppd w=0.5u l=58.14u b=0            ; matched to XR7P
 
 * output sources
@@ -164,37 +166,35 @@ XM4P  outp vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; 114 units of 2.5 
 XM4N  outn vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; matched to XM4P
 
 * C1 from X to the output
-XC1P  xp   outp sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.437u wsw=1u cbp=2f     ; 18.1 fF units, sets f0 and Q with C2
-XC1N  xn   outn sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.437u wsw=1u cbp=2f     ; matched to the P side
+XC1P  xp   outp sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=5.446u wsw=2.5u cbp=2f      ; 45 fF units, sets f0 and Q with C2
+XC1N  xn   outn sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=5.446u wsw=2.5u cbp=2f      ; matched to the P side
 
 * C2 from the output to ground
-XC2P  outp vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.879u wsw=4.7u cbp=4f          ; 254 fF units, 2.4 pF fixed, sets f0 and Q
-XC2N  outn vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.879u wsw=4.7u cbp=4f          ; matched to the P side
+XC2P  outp vss  s0 s1 s2 s3 vss ssf_p_c2 wu=14.032u wsw=5.6u cbp=4f           ; 298 fF units, 2.8 pF fixed, sets f0 and Q
+XC2N  outn vss  s0 s1 s2 s3 vss ssf_p_c2 wu=14.032u wsw=5.6u cbp=4f           ; matched to the P side
 
 * CZ from the output to the input, fixed
 * With Cgs of M1 it sets the zero. C1 alone moves the zero with the code as
 * far as the response needs, and switched CZ units moved it too far.
-XCZP  outp inp  cap_cmim w=6.6u l=6.6u                       ; 67 fF
-XCZN  outn inn  cap_cmim w=6.6u l=6.6u                       ; matched to XCZP
+XCZP  outp inp  cap_cmim w=9.111u l=9.111u                   ; 126 fF
+XCZN  outn inn  cap_cmim w=9.111u l=9.111u                   ; matched to XCZP
 
 * -----------------------------------------------------------------------------
 * Bias, common to both sides
 * -----------------------------------------------------------------------------
 * Every bias starts from vbp or vbn, so it stops with them in power-down.
 
-* X sink gate, a diode stack like the sinks at 1/14 of their current
-* The six sink gates hold about 5 pF, so the diode runs at 21 uA to charge
-* them within the wake time.
-XM13  vb3  vb3  d13 vss  sg13_lv_nmos w=16u  l=1u    ng=4    ; 21 uA, sets the stack density
-XM13B d13  vb3  e13 vss  sg13_lv_nmos w=16u  l=1u    ng=4    ; stack, triode
-XM13C e13  vb3  vss vss  sg13_lv_nmos w=16u  l=1u    ng=4    ; stack, triode
-XM14  vb3  vbp  vdd vdd  sg13_lv_pmos w=32u  l=0.5u  ng=8    ; 8 units
-
-* cascode gate, 73 mV at tt and 90 mV at ff_hot
-* The bias follows the unit current, so it grows towards ff_hot, where node X
-* needs the most room under the cascode.
-XM17  v5g  vbp  vdd vdd  sg13_lv_pmos w=4u   l=0.5u          ; 1 unit
-XR5   v5g  vss  vss      rppd w=0.5u l=52.33u b=0            ; 27 kohm
+* sink gates, a replica of one sink at 1/14 of its current
+* The cascode gate sits one rhigh drop above the lower gate. The falling
+* resistance of rhigh with temperature and at bcs offsets the rising bias
+* current, so the lower sink keeps 0.21 V at every corner, where rppd let it
+* move from 0.13 to 0.23 V. The replica cascode has its drain on the lower
+* gate, so the pair runs below saturation at ff_hot, which costs the mirror
+* about 3%.
+XM13  vb3  vb3c d13 vss  sg13_lv_nmos w=16u  l=0.25u ng=4    ; replica of XM3P
+XM13B d13  vb3  vss vss  sg13_lv_nmos w=32u  l=1u    ng=8    ; replica of XM6P, 21 uA
+XR13  vb3c vb3  vss      rhigh w=0.5u l=4.6u b=0             ; 15 kohm, 0.32 V at 21 uA (tt)
+XM14  vb3c vbp  vdd vdd  sg13_lv_pmos w=32u  l=0.5u  ng=8    ; 8 units, charges the sink gates within the wake time
 
 * well sink gate
 XMBP  vbw  vbp  vdd vdd  sg13_lv_pmos w=16u  l=0.5u  ng=4    ; 4 units
@@ -225,6 +225,6 @@ CwZP  inp  vss 15f                                           ; bottom plate of X
 CwZN  inn  vss 15f
 CwGP  g2p  vss 4f                                            ; bottom plate of XCSP
 CwGN  g2n  vss 4f
-CwSP  g7p  vss 2f                                            ; bottom plate of XC7P
-CwSN  g7n  vss 2f
+CwSP  g7p  vss 6f                                            ; bottom plate of XC7P
+CwSN  g7n  vss 6f
 .ends ssf_p

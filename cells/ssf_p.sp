@@ -9,12 +9,10 @@
 
 * C1 from X to the output. The PMOS switches sit on the output side, so the
 * swing of X never reaches a switch gate-source voltage. The bottom plates face
-* the output. The capacitance of node X itself (sink drains, cascode drains,
-* coupling to M7) stands in for the missing fixed units, so C1 with it scales
-* with the code.
-.subckt ssf_p_c1 top bot sb0 sb1 sb2 sb3 vdd vss wu=8u wsw=1u cbp=3f
-XCF1  top bot cap_cmim w={wu} l={wu}                ; unit, square, size set by the instance
-XCF2  top bot cap_cmim w={0.405*wu} l={0.405*wu}    ; 0.16 unit, trims the fixed part
+* the output. The fixed part and the capacitance of node X itself (sink
+* drains, coupling to M7) scale with the code as the fixed part of ssf_n does.
+.subckt ssf_p_c1 top bot sb0 sb1 sb2 sb3 vdd vss wu=8u wsw=1u cbp=3f nf=1
+XCF   top bot cap_cmim w={sqrt(nf)*wu} l={sqrt(nf)*wu}   ; fixed part, nf units in one square
 
 * bit 0
 XC0A  top b0 cap_cmim w={wu} l={wu}
@@ -44,7 +42,7 @@ XC3H  top b3 cap_cmim w={wu} l={wu}
 XS3   b3 sb3 bot vdd sg13_lv_pmos w={8*wsw} l=0.13u ng=4
 
 * bottom plates and wiring, wire estimate
-CbpF  bot vss {1.16*cbp}
+CbpF  bot vss {nf*cbp}
 Cbp0  b0  vss {1*cbp}
 Cbp1  b1  vss {2*cbp}
 Cbp2  b2  vss {4*cbp}
@@ -52,19 +50,10 @@ Cbp3  b3  vss {8*cbp}
 Cwt   top vss {4*cbp}
 .ends ssf_p_c1
 
-* C2 from the output to ground, 9.3 fixed units. The output node's own
-* capacitance stands in for the rest.
-.subckt ssf_p_c2 top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f
-XCF1  top bot cap_cmim w={wu} l={wu}                ; unit, square, size set by the instance
-XCF2  top bot cap_cmim w={wu} l={wu}
-XCF3  top bot cap_cmim w={wu} l={wu}
-XCF4  top bot cap_cmim w={wu} l={wu}
-XCF5  top bot cap_cmim w={wu} l={wu}
-XCF6  top bot cap_cmim w={wu} l={wu}
-XCF7  top bot cap_cmim w={wu} l={wu}
-XCF8  top bot cap_cmim w={wu} l={wu}
-XCF9  top bot cap_cmim w={wu} l={wu}
-XCF10 top bot cap_cmim w={0.563*wu} l={0.563*wu}    ; 0.32 unit, trims the fixed part
+* C2 from the output to ground. The fixed part and the output node's own
+* capacitance scale with the code as C1 does.
+.subckt ssf_p_c2 top bot s0 s1 s2 s3 vss wu=8u wsw=1u cbp=3f nf=1
+XCF   top bot cap_cmim w={sqrt(nf)*wu} l={sqrt(nf)*wu}   ; fixed part, nf units in one square
 
 * bit 0
 XC0A  top b0 cap_cmim w={wu} l={wu}
@@ -94,7 +83,7 @@ XC3H  top b3 cap_cmim w={wu} l={wu}
 XS3   b3 s3 bot vss sg13_lv_nmos w={8*wsw} l=0.13u ng=4
 
 * bottom plates and wiring, wire estimate
-CbpF  bot vss {9.3*cbp}
+CbpF  bot vss {nf*cbp}
 Cbp0  b0  vss {1*cbp}
 Cbp1  b1  vss {2*cbp}
 Cbp2  b2  vss {4*cbp}
@@ -166,12 +155,12 @@ XM4P  outp vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; 114 units of 2.5 
 XM4N  outn vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; matched to XM4P
 
 * C1 from X to the output
-XC1P  xp   outp sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=5.446u wsw=2.5u cbp=2f      ; 45 fF units, sets f0 and Q with C2
-XC1N  xn   outn sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=5.446u wsw=2.5u cbp=2f      ; matched to the P side
+XC1P  xp   outp sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.951u nf=9.3 wsw=2.5u cbp=2f ; 24 fF units, 220 fF fixed, so that f0 and Q scale with the code as in ssf_n
+XC1N  xn   outn sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.951u nf=9.3 wsw=2.5u cbp=2f ; matched to the P side
 
 * C2 from the output to ground
-XC2P  outp vss  s0 s1 s2 s3 vss ssf_p_c2 wu=14.032u wsw=5.6u cbp=4f           ; 298 fF units, 2.8 pF fixed, sets f0 and Q
-XC2N  outn vss  s0 s1 s2 s3 vss ssf_p_c2 wu=14.032u wsw=5.6u cbp=4f           ; matched to the P side
+XC2P  outp vss  s0 s1 s2 s3 vss ssf_p_c2 wu=13.55u nf=9.3 wsw=5.6u cbp=4f ; 278 fF units, 2.58 pF fixed, Q 1.69 at codes 0, 6 and 15 (tt)
+XC2N  outn vss  s0 s1 s2 s3 vss ssf_p_c2 wu=13.55u nf=9.3 wsw=5.6u cbp=4f ; matched to the P side
 
 * CZ from the output to the input, fixed
 * With Cgs of M1 it sets the zero. C1 alone moves the zero with the code as
@@ -201,10 +190,10 @@ XMBP  vbw  vbp  vdd vdd  sg13_lv_pmos w=16u  l=0.5u  ng=4    ; 4 units
 XMBW  vbw  vbw  vss vss  sg13_lv_nmos w=2u   l=4u            ; diode matched to XMWP
 
 * push replica
-XM10  rep  rep  vdd vdd  sg13_lv_pmos w=5.9u l=0.3u          ; diode at the length of M7, 14 uA for 414 uA in M7
-XM11  rep  vbn  f11 vss  sg13_lv_nmos w=18u  l=0.5u  ng=18   ; stack of three, 14 uA to slew the M7 gates down from vdd at wake
-XM11B f11  vbn  h11 vss  sg13_lv_nmos w=18u  l=0.5u  ng=18   ; stack, triode
-XM11C h11  vbn  vss vss  sg13_lv_nmos w=18u  l=0.5u  ng=18   ; stack, triode
+XM10  rep  rep  vdd vdd  sg13_lv_pmos w=11.8u l=0.3u         ; diode at the length of M7, 28 uA for 420 uA in M7
+XM11  rep  vbn  f11 vss  sg13_lv_nmos w=36u  l=0.5u  ng=36   ; stack of three, 28 uA slews the M7 gates down from vdd within the wake
+XM11B f11  vbn  h11 vss  sg13_lv_nmos w=36u  l=0.5u  ng=36   ; stack, triode
+XM11C h11  vbn  vss vss  sg13_lv_nmos w=36u  l=0.5u  ng=36   ; stack, triode
 
 * replica off in power-down
 * Left floating, the replica diode sat 0.14 V below vdd at ff_hot and M7

@@ -33,7 +33,6 @@ set named {
     {bias xm25}           "slew-boost replica, its output rests at vdd at the operating point"
     {ssf_p xm11[bc]}      "lower two devices of the replica sink stack, one long device in three parts"
     {ssf_p xm13*}         "sink gate replica, the cascode's drain sits on the lower gate, below saturation at ff_hot"
-    {ssf_p xm18}          "replica power-down switch, on in triode while the bias runs"
 }
 
 # -----------------------------------------------------------------------------

@@ -197,10 +197,11 @@ XM11C h11  vbn  vss vss  sg13_lv_nmos w=36u  l=0.5u  ng=36   ; stack, triode
 
 * replica off in power-down
 * Left floating, the replica diode sat 0.14 V below vdd at ff_hot and M7
-* mirrored its leakage up to 1.9 uA. XM20 ties the replica to vdd once vbp
-* rises to vdd, and XM18 holds its gate high while the bias runs.
-XM18  on   vbp  vdd vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2    ; 2 units, on while the bias runs
-XM19  on   vbp  vss vss  sg13_lv_nmos w=0.5u l=10u           ; weak, pulls on low in power-down
+* mirrored its leakage up to 1.9 uA. XM20 ties the replica to vdd while enb
+* is high. Its gate comes from an inverter on enb, not from vbp, because a
+* pair ratioed on vbp let the tie turn on while running at 1.32 V and -40 C.
+XM18  on   enb  vdd vdd  sg13_lv_pmos w=0.5u l=0.3u          ; inverter, long against leakage in power-down
+XM19  on   enb  vss vss  sg13_lv_nmos w=0.5u l=0.13u         ; inverter
 XM20  rep  on   vdd vdd  sg13_lv_pmos w=1u   l=0.3u          ; ties the replica to vdd in power-down
 
 * wiring, wire estimate

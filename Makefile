@@ -186,12 +186,12 @@ plot-linearity: extracted
 
 # Each block's shortest bench at the crossings that the ranges allow. The
 # results are recorded by hand in doc/crossings.rst.
-CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_wcs,tt_bcs
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_wcs,tt_bcs,ff_cold_high
 
 .PHONY: crossings
 
 crossings: cosim
-	$(SIGNOFF) sim benches/crossings/maulband.toml chain dc step wake startup detector \
+	$(SIGNOFF) sim benches/crossings/maulband.toml chain dc step wake startup detector fullscale \
 	    --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 	$(SIGNOFF) sim benches/crossings/ssf_n.toml span \
 	    --corner $(CROSSINGS) --out build/signoff/crossings_ssf_n

@@ -13,8 +13,10 @@ Cause. Near the cut-off, node X of ssf_p carries the C1 current and swings
 by about 0.2 V a side (0.19 to 0.69 V at 200 MHz, tt). The push devices M7
 and the shunt M2 share the C2 current as a class-AB pair, and the current
 they rectify lifts the mean of X by 33 mV at tt and 73 mV at 85 C and
-1.08 V, so the follower M1 reaches triode at the peaks. The ssf_n section
-adds less than a quarter of the compression at every corner.
+1.08 V, so the follower M1 reaches triode at the peaks (transient runs of the
+review of the class-AB change). In single-tone runs at 200 MHz the ssf_n
+section gives less than a quarter of the chain's compression at every
+corner (section outputs of the fullscale tone, copy of the project).
 
 Attempts. Each was measured with the ``im3_upper`` bench (signoff sim,
 schematic); none reaches the row at every corner.

@@ -27,3 +27,13 @@ gated by en), the step bench at ss_cold reaches its operating point through
 gmin stepping with no transient fallback, and the step figure is 9.18 ns
 (``signoff run`` of the maulband configuration after the power-down
 changes). The case is no longer listed.
+
+Correction. The case was not closed. In a clean-clone CI run the dc, wake
+and step benches at ss_cold still failed gmin and source stepping and fell
+back to the transient operating point, and signoff noted it for all three.
+Each of them takes its operating point in power-down, where node X of ssf_p
+was set by leakage alone: the follower, the sinks and the level shift are
+all off, and X only sees the junctions of the sinks and of the C1 switches.
+Two small NMOS clamps on enb (XMZP and XMZN, 0.5 um by 0.13 um) now hold X
+at vss in power-down. After them no bench log of the sign-off run holds a
+transient operating point at any corner.

@@ -164,12 +164,12 @@ XCSP   inp            gate1p         cap_cmim w=31.58u l=31.58u                 
 XCSN   inn            gate1n         cap_cmim w=31.58u l=31.58u                                     ; matched to XCSP
 XCBP   gate1p         outp           cap_cmim w=5.72u l=5.72u                                       ; 50 fF, divider with XCSP, the share it takes moves to M3
 XCBN   gate1n         outn           cap_cmim w=5.72u l=5.72u                                       ; matched to XCBP
-XRSAP  inp            tap1p          vss            rppd w=0.5u l=24.2u b=0                         ; 12.6 kohm, 1.7 uA from XM5P lifts the gate 21 mV
-XRSAN  inn            tap1n          vss            rppd w=0.5u l=24.2u b=0                         ; matched to XRSAP
-XRSBP  tap1p          gate1p         vss            rppd w=0.5u l=2.7u b=0                          ; 1.4 kohm, 14 kohm in all, 21 ns with the gate capacitance
-XRSBN  tap1n          gate1n         vss            rppd w=0.5u l=2.7u b=0                          ; matched to XRSBP
-XM5P   tap1p          vbp            vdd            vdd            sg13_lv_pmos w=8u l=2u ng=1      ; 1.7 uA, long and wide for matching, its drain 0.38 V below vdd
-XM5N   tap1n          vbp            vdd            vdd            sg13_lv_pmos w=8u l=2u ng=1      ; matched to XM5P
+XRSAP  inp            tap1p          vss            rppd w=0.5u l=8.07u b=0                         ; 4.2 kohm, 4.9 uA from XM5P lifts the gate 21 mV (tt)
+XRSAN  inn            tap1n          vss            rppd w=0.5u l=8.07u b=0                         ; matched to XRSAP
+XRSBP  tap1p          gate1p         vss            rppd w=0.5u l=0.9u b=0                          ; 0.47 kohm, 4.7 kohm in all, so that the gate settles within 10 ns of a step
+XRSBN  tap1n          gate1n         vss            rppd w=0.5u l=0.9u b=0                          ; matched to XRSBP
+XM5P   tap1p          vbp            vdd            vdd            sg13_lv_pmos w=8u l=0.5u ng=1    ; 4.9 uA, two units, its drain 0.38 V below vdd
+XM5N   tap1n          vbp            vdd            vdd            sg13_lv_pmos w=8u l=0.5u ng=1    ; matched to XM5P
 
 * node X sources M3, driven from the own input and the opposite output
 XM3P   xp             gate3p         vdd2           vdd            sg13_lv_pmos w=195u l=0.13u ng=26; gm3 5.1 mS at 261 uA, 26 fingers of 7.5 um as the replica XM6

@@ -27,7 +27,7 @@ M2_WIDTH, M2_LENGTH, M2_FINGERS  = 10.0, 0.3,  30
 MH_WIDTH, MH_LENGTH, MH_FINGERS  = 10.0, 0.13, 8        # header, shared by both sides
 M3_WIDTH, M3_LENGTH, M3_FINGERS  = 7.5,  0.13, 26       # two rows, M6 a finger of the same size
 M4_WIDTH, M4_LENGTH, M4_FINGERS  = 1.0,  0.5,  222
-M5_WIDTH, M5_LENGTH              = 8.0,  2.0
+M5_WIDTH, M5_LENGTH              = 8.0,  0.5
 M7_WIDTH, M7_LENGTH, M7_FINGERS  = 1.0,  0.5,  2
 M8_WIDTH, M8_LENGTH, M8_FINGERS  = 1.0,  0.5,  4
 M4_ROWS                          = 6
@@ -41,10 +41,10 @@ RESISTORS = [
     ("vbn",        "gate4n",     15.4),     # XR4N
     ("bias3",      "gate3n",     26.9),     # XR3N
     ("gate3p",     "bias3",      26.9),     # XR3P
-    ("inp",        "tap1p",      24.2),     # XRSAP
-    ("tap1n",      "inn",        24.2),     # XRSAN
-    ("tap1n",      "gate1n",     2.7),      # XRSBN
-    ("tap1p",      "gate1p",     2.7),      # XRSBP
+    ("inp",        "tap1p",      8.07),     # XRSAP
+    ("tap1n",      "inn",        8.07),     # XRSAN
+    ("tap1n",      "gate1n",     0.9),      # XRSBN
+    ("tap1p",      "gate1p",     0.9),      # XRSBP
     ("inp",        "midp",       192.3 / 2),   # XRIP
     ("in_cm",      "midp",       192.3 / 2),
     ("midn",       "in_cm",      192.3 / 2),   # XRIN

@@ -12,18 +12,19 @@ XMIN testb test vss vss sg13_lv_nmos w=0.5u l=0.13u     ; logic inverter
 * --------------------------------------------------------------------
 * Signal divider
 * --------------------------------------------------------------------
-* k is 0.605. The measured gain of 0.797 from the pins to the ssf_p outputs
-* at tt puts the -3 dB level at k = 0.575 (the first string assumed 0.9 and
-* tripped 3% of cut-off early). k is raised from there by 0.44 dB, so that
-* the trip sits 2% of cut-off above the -3 dB point, half a step of the
-* codes near 250 MHz, and the search errs by at most half a step either
-* way. The switch sits at the centre of the string, on the pin common mode,
-* so that its resistance adds to the tapped part and moves k least.
-XRAP inp dp vss rppd w=2u l=11.92u b=0                  ; 1.58 k, 2 um wide for matching
-XRBP dp  cp vss rppd w=2u l=17.50u b=0                  ; 2.29 k
+* k is 0.628. The trip is meant to sit 2% of cut-off above the -3 dB point,
+* half a step of the codes near 250 MHz, so that the search errs by at most
+* half a step either way. With the class-AB sections the gain from the pins
+* to the ssf_p outputs is 0.815 at tt, and k = 0.605 put the trip 1.2% of
+* cut-off early on the mean of 30 samples (detector_trip bench), so k is
+* raised by 0.32 dB from there. The switch sits at the centre of the string,
+* on the pin common mode, so that its resistance adds to the tapped part and
+* moves k least.
+XRAP inp dp vss rppd w=2u l=11.20u b=0                  ; 1.48 k, 2 um wide for matching
+XRBP dp  cp vss rppd w=2u l=18.23u b=0                  ; 2.39 k
 XMSW cp testb cn vdd sg13_lv_pmos w=20u l=0.13u ng=4    ; 240 ohm, part of the tapped resistance
-XRBN cn  dn vss rppd w=2u l=17.50u b=0                  ; 2.29 k
-XRAN dn inn vss rppd w=2u l=11.92u b=0                  ; 1.58 k
+XRBN cn  dn vss rppd w=2u l=18.23u b=0                  ; 2.39 k
+XRAN dn inn vss rppd w=2u l=11.20u b=0                  ; 1.48 k
 
 * --------------------------------------------------------------------
 * Shared rectifier bias

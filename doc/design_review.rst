@@ -196,3 +196,170 @@ crossing benches, or wake at code 15.
 It found no failing case in the power-down paths of the buffer, rectifier
 and comparator, in the code driver at code 8, or in the search, whose
 results matched the smallest code below the reference at every threshold.
+
+6 Review of the finished specification
+======================================
+
+Sections 4 and 5 of the design review of the plan read the finished
+specification for what its runs do not show, and worked the steps beyond it
+through by hand. Their findings 24 to 43 are numbered 32 to 51 here. The
+findings on the drawn first biquad and its extraction (32 to 35, 48 and 49)
+are covered by its redraw in the next step, and the model's compression (51)
+by a later one; they are listed in signoff/pending until then.
+
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| #    | Failing case                                 | Severity | Fix or reason for none                       | Covered by                                   |
++======+==============================================+==========+==============================================+==============================================+
+| 32   | Wire resistance of the drawn first biquad:   | blocking | Not fixed in this step. The redraw of the    | the rc row of the drawn sections, with a     |
+|      | 58 to 105 ohm of Metal3 trunk lie in series  |          | first biquad with its arrays beside the      | planted narrow-strap fault, in the next step |
+|      | with C1, C2 and CZ, and the section alone    |          | devices comes next                           | (listed in signoff/pending)                  |
+|      | falls from 208 to 143 MHz at code 0 with rc  |          |                                              |                                              |
+|      | extraction (tt)                              |          |                                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 33   | The 320 sources of each M4 return to vss     | serious  | Not fixed in this step; supply straps as     | the same rc row, next step                   |
+|      | over one 29 ohm strap                        |          | wide as the rows on the redraw               |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 34   | Merging fingers drops the kit's per-finger   | serious  | Not fixed in this step; a merge into equal   | a recorded run of the merged and Magic's own |
+|      | fringe capacitance, and the merged netlist   |          | fingers with m and a corrected note come     | netlist on the span bench, next step         |
+|      | reads the cut-off 1.1% high at code 0; the   |          | with the redraw                              |                                              |
+|      | failure note on extraction states the cause  |          |                                              |                                              |
+|      | the other way round                          |          |                                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 35   | The two sides of the drawn first biquad sit  | serious  | Not fixed in this step; same island          | reading the layout at the next review;       |
+|      | in different diffusion surroundings, and bit |          | structure, dummies, split header and bit 0   | offset row                                   |
+|      | 0 of each array is split to opposite edges   |          | at the array centre on the redraw            |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 36   | The ssf_p follower cascodes sat in triode    | serious  | The cascode is gone: M1 drains straight to   | row headroom (50 mV) at every corner         |
+|      | (-89 mV at ff_hot), so Q moved with the      |          | X, and the X sink is cascoded instead, so Q  |                                              |
+|      | corner                                       |          | holds (1.69 at codes 0, 6 and 15, tt, AC     |                                              |
+|      |                                              |          | fits of the chain)                           |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 37   | The ssf_p C1 switches had their sources on X | serious  | PMOS switches on the output side, driven by  | rows ripple_code0 and ripple_code15 at every |
+|      | and reached 194 ohm at ss_cold, with 0.64 dB |          | complement lines sb0 to sb3 from the code    | corner                                       |
+|      | of peaking at code 15                        |          | driver                                       |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 38   | Bias devices in triode at ff_hot and tt, one | serious  | Bias resized, every device meant to be       | row headroom                                 |
+|      | with 3 mV of margin at ss_cold               |          | saturated has 50 mV or more at every corner  |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 39   | The dc, wake and step benches at ss_cold     | serious  | Node X of ssf_p was set by leakage alone in  | no "Transient op" in any bench log of the    |
+|      | fell back to a transient operating point,    |          | power-down. Small NMOS clamps on enb hold it | sign-off run (grep in CI log reading);       |
+|      | while the note said the case was closed      |          | low, and the note is corrected               | failure note on the operating point at       |
+|      |                                              |          |                                              | ss_cold                                      |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 40   | At 200 MHz a tone saturates near 0.21 Vppd,  | blocking | Both sections in class AB (see findings 46   | rows fullscale_compression, im3_upper at     |
+|      | and two tones give IM3 of -26 dBc near 100   | for use  | and 47)                                      | every corner, at the code a trim at 27 C and |
+|      | MHz and -18 dBc near 190 MHz                 |          |                                              | 1.2 V finds                                  |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 41   | Close-in IM3 15 dB above a cubic, with a     | serious  | Partly mended. The ssf_p follower lost       | row im3_close at every corner                |
+|      | beat at the spacing from a shared node       |          | headroom under its cascode, which was        |                                              |
+|      |                                              |          | removed. The differential beat is -101 dBc   |                                              |
+|      |                                              |          | at tt and -76 dBc at ff_hot (im3_close       |                                              |
+|      |                                              |          | bench); what is left follows the envelope on |                                              |
+|      |                                              |          | the common mode of the section outputs (0.48 |                                              |
+|      |                                              |          | mV at the ssf_p outputs at ff_hot), while    |                                              |
+|      |                                              |          | every shared bias node carries 0.06 mV or    |                                              |
+|      |                                              |          | less (transient at 25 and 27.5 MHz, copy of  |                                              |
+|      |                                              |          | the project)                                 |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 42   | The output common mode follows the supply    | serious  | Not mended. The path is node X of ssf_n: the | rows supply_cm_100, supply_dm_25 and         |
+|      | (-3.8 dB at 100 MHz), and mismatch turns it  |          | class-AB gates of M3 hold still while vdd2   | supply_dm_100 (supply bench)                 |
+|      | into -39 dB differential                     |          | moves, and M2 makes X follow vdd2. Three     |                                              |
+|      |                                              |          | attempts are recorded in the failure note on |                                              |
+|      |                                              |          | supply and common mode                       |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 43   | Power where the poles do not need it,        | minor    | The ssf_n shunt now runs at gm2 4.9 mS (was  | row active_power; headroom printout          |
+|      | comments with other figures than the         |          | 9.6), the freed current went to the class-AB |                                              |
+|      | operating point                              |          | devices; comments taken from the operating   |                                              |
+|      |                                              |          | point                                        |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 44   | The detector bench took 8 to 11 minutes a    | minor    | Three 400 ns runs of the test path; the      | row detector_common_mode; CI time            |
+|      | corner for a figure that is zero by          |          | bench fails with the rectifier coupling      |                                              |
+|      | construction                                 |          | shorted (-0.18 dB)                           |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 45   | Bit 3 of the code driver was never run at    | minor    | The switch_drive bench runs it in the chain: | switch_drive bench at every corner           |
+|      | its load of about 1.2 pF                     |          | 1.6 ns at ss_cold, so the bit-0 sizes serve  |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 46   | Class A cannot carry full scale in ssf_n at  | serious  | ssf_n drives X (M3) and the sinks (M4) from  | fullscale_compression; headroom; the ssf_n   |
+|      | ss_cold                                      |          | the signal through capacitors, with M1       | output at 0.27 V at ss_cold (op)             |
+|      |                                              |          | behind an attenuating level shift            |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 47   | The ssf_p shunt clips, and a class-A cure    | serious  | Push devices M7 from vdd with gates AC-      | fullscale_compression, headroom, ripple rows |
+|      | lifts X into the follower                    |          | coupled from X, and the shunt M2 behind a    |                                              |
+|      |                                              |          | 0.44 V level shift; X at 0.43 V at ss_cold   |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 48   | Judging the drawn sections on rc extraction  | budget   | Not in this step; the rc row runs at tt in   | CI time, next step                           |
+|      | at every corner costs more than CI has       |          | CI and the rest is a recorded make target,   |                                              |
+|      |                                              |          | with the redraw                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 49   | A cut-off row cannot see the Q that wire     | limits   | Not in this step; f0 and Q fitted on rc and  | that row in the section configuration, next  |
+|      | resistance costs ssf_p                       |          | capacitance-only extractions of the same     | step                                         |
+|      |                                              |          | layout, each within 1%                       |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 50   | The power-down budget was stale              | budget   | New devices on the supply run at L = 0.3 um  | row pd_current at ff_hot                     |
+|      |                                              |          | or behind a header; the pd bench reads the   |                                              |
+|      |                                              |          | whole figure                                 |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 51   | The model cannot show band-edge compression  | serious  | Not in this step; it follows once the class- | a model row on compression at 200 MHz, in a  |
+|      |                                              | for chip | AB sections settle                           | later step (listed in signoff/pending)       |
+|      |                                              | use      |                                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+
+7 Review of the class-AB sections
+=================================
+
+The change of both sections to class AB (ssf_n with M3 and M4 driven through
+capacitors, ssf_p with push devices, a level-shifted shunt and a cascoded X
+sink) and the resized bias were reviewed once, from the specification and
+the changed cells alone. The review ran ngspice decks of its own: operating
+points at eleven crossings of process, supply, temperature and passives,
+power-down current, wake, the response at every code, 200 MHz compression and
+two-tone runs at five crossings, 40 mismatch samples of the offset at tt, and
+the common-mode gain from the input. It did not run loop gain of the SSF
+loops, start-up on a supply ramp, noise, supply rejection, the test path or
+any extracted layout. Figures in the table name its crossings (ff_hot_lo and
+ss_hot_lo are 85 C at 1.08 V).
+
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| #    | Failing case                                 | Severity | Fix or reason for none                       | Covered by                                   |
++======+==============================================+==========+==============================================+==============================================+
+| 52   | At 1.32 V and -40 C the power-down tie of    | blocking | The tie is driven by an inverter on enb. M7  | the crossing ff_cold_high of make crossings  |
+|      | the ssf_p push replica turned on while       |          | carries 410 uA and X sits at 0.38 V at ff,   | (chain, dc, wake, fullscale), outside CI     |
+|      | running: its gate node came from a pair      |          | -40 C and 1.32 V, and 340 uA at tt (op, copy |                                              |
+|      | ratioed on vbp. M7 fell to 8 nA, X to 0.06   |          | of the project)                              |                                              |
+|      | V, and no code reached 250 MHz (ff, bcs)     |          |                                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 53   | Compression at 200 MHz above 1 dB at 85 C    | serious  | Not fixed. A mean-current loop on the push   | row fullscale_compression at the locked      |
+|      | and 1.08 V: 2.4 dB at ff, 2.1 dB at ss, with |          | devices and more drain room for M1 and M9    | corners; the fullscale bench at the          |
+|      | the ssf_p follower 117 mV into triode at the |          | are the next step                            | crossings of make crossings; listed in       |
+|      | peaks and M9 out of saturation at rest by 24 |          |                                              | signoff/pending                              |
+|      | to 28 mV                                     |          |                                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 54   | The two-tone IM3 intents are missed: -27.2   | serious  | Not fixed, same cause as 53; failure note on | rows im3_upper and im3_close                 |
+|      | dBc at tt near 0.75 of the cut-off, -47.8    |          | upper-passband IM3                           |                                              |
+|      | dBc near 25 MHz at 85 C and 1.08 V           |          |                                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 55   | The offset sigma at the pins is 3.58 mV over | serious  | None in this step; the row holds over its 30 | row offset                                   |
+|      | 40 samples at tt (worst 9.3 mV), too close   |          | samples (sign-off run). The mean-current     |                                              |
+|      | to 4 mV to call; X of ssf_p spreads by 12.6  |          | loop of 53 would also pin X                  |                                              |
+|      | mV from M7 against M2                        |          |                                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 56   | The cross-coupling of M3 in ssf_n from the   | minor    | Not fixed; it is also the supply path of     | rows supply_cm_100 and supply_dm_25; listed  |
+|      | opposite output gives positive common-mode   |          | finding 42, see the failure note on supply   | in signoff/pending                           |
+|      | feedback; the common-mode gain from the      |          | and common mode                              |                                              |
+|      | input peaks at 3.5 to 4 near 21 MHz          |          |                                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 57   | The bottom plates of the off C1 units of     | minor    | Not fixed; a high-value resistor from each   | listed in signoff/pending; the drawn ssf_p   |
+|      | ssf_p are set by leakage, and at full scale  |          | off bottom plate to its top plate would hold | in the next step                             |
+|      | they swing above vdd (1.217 V at 1.08 V),    |          | it at the level of X                         |                                              |
+|      | which forward-biases the switch drains       |          |                                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| 58   | M9 of ssf_p (the level-shift source) is out  | minor    | Not fixed, with 53                           | the headroom bench at the locked corners;    |
+|      | of saturation by 24 to 28 mV at rest at 1.08 |          |                                              | listed with 53                               |
+|      | V and 85 C                                   |          |                                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+
+It found the bias points of ssf_n, the ssf_p output common mode (6 to 52 mV
+above its input), the active power (4.7 mW at tt), the power-down current
+(0.96 uA at ff_hot), the wake (within 120 ns at every corner it ran) and the
+response over all sixteen codes sound.
+

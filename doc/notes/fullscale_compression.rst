@@ -44,6 +44,40 @@ attempts 1 to 3 move Q so that the ripple at code 8 rose to 0.77 to 1.11 dB
 before any retuning. The push device of attempt 1 also carries a quiescent
 current set through a 0.13 um PMOS from vbp, which follows the supply.
 
-Result. The row stays missed and listed, at 4.28 dB (tt) with the design
-as it is. Meeting it within 6 mW needs class-AB operation of both sections
-(for example complementary SSF cells), which is a change of architecture.
+Result. The row stayed missed with the class-A design (4.28 dB at tt).
+Meeting it within 6 mW needed class-AB operation of both sections, which was
+the change of architecture below.
+
+Class AB. Both sections were then made class AB (see the design review,
+findings 46 and 47): ssf_n drives its X source M3 and its sinks M4 from the
+signal through capacitors, and ssf_p has push devices M7 from vdd, their
+gates AC-coupled from X, beside a level-shifted shunt. The tone now loses
+0.63 dB at tt, 1.02 dB at ss_cold and 1.10 dB at ff_hot (``fullscale``
+bench at the code a trim at 27 C and 1.2 V finds, sign-off run with ssf_n
+extracted), at 4.66 mW.
+
+Cause of the rest. In single-tone runs with the section outputs saved
+(copy of the project, schematic), ssf_p gives about three quarters of the
+loss at every corner. Its X swings by about 0.2 V a side, the class-AB pair
+rectifies part of the C2 current and lifts the mean of X, and the follower
+M1 reaches triode at the peaks.
+
+Attempts on the class-AB design (``fullscale`` bench, signoff sim):
+
++---+-----------------------------------------------------+----------+----------+----------+----------------+
+| # | Change                                              | tt       | ss_cold  | ff_hot   | Netlist        |
++===+=====================================================+==========+==========+==========+================+
+| 4 | ssf_p follower drain straight to X, cascoded X      | 0.55 dB  | 1.17 dB  | 1.07 dB  | schematic      |
+|   | sink, push coupling 0.39 pF                         |          |          |          |                |
++---+-----------------------------------------------------+----------+----------+----------+----------------+
+| 5 | As 4, arrays retuned so that Q holds over the codes | not run  | 0.94 dB  | 1.07 dB  | schematic      |
++---+-----------------------------------------------------+----------+----------+----------+----------------+
+| 6 | As 5, push coupling 0.6 pF, arrays retuned          | not run  | 1.08 dB  | 0.99 dB  | schematic      |
++---+-----------------------------------------------------+----------+----------+----------+----------------+
+| 7 | As 5, with the ssf_n gate networks made faster for  | 0.63 dB  | 1.02 dB  | 1.10 dB  | ssf_n          |
+|   | the step and the wake (as built)                    |          |          |          | extracted      |
++---+-----------------------------------------------------+----------+----------+----------+----------------+
+
+Attempt 6 also raised the wake at ss_cold from 109 to 140 ns, so it was not
+kept. The row stays listed. The next step is a push bias from a loop that
+senses the mean current of M7, so that X keeps its level under signal.

@@ -16,3 +16,9 @@ follower, which holds the follower drain one Vsg above ground, and the X
 sink became a stacked pair of 0.5 um devices (effective length 1 um). Q of
 ssf_p is now 1.59 to 1.79 over the codes (fits of AC runs of the top level
 at tt, schematic).
+
+Later. In the class-AB ssf_p the follower cascode sat in triode at tt and
+ff_hot and took the follower's headroom at full scale, so it was removed and
+M1 drains straight to X. The X sink became a cascoded pair instead (0.25 um
+over 1 um, about 23 uS), which holds Q at 1.69 to 1.70 at codes 0 and 15 at
+tt (model bench fits, sign-off run).

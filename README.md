@@ -1,6 +1,6 @@
 # maulband
 
-maulband is a differential fourth-order elliptic low-pass filter for the transmit baseband of a duty-cycled wideband radio on IHP SG13G2. It holds a 250 MHz cut-off after a production trim, with transmission zeros near 0.8 and 1 GHz that clear the DAC images, and it powers down between bursts. Two super-source-follower (SSF) biquads are cascaded: `ssf_n` has NMOS followers and shifts the level down by one Vgs, `ssf_p` has PMOS followers and shifts it back. A source-follower buffer drives the mixer, a constant-gm bias on one rppd resistor sets every current, and in test mode a detector and the trim logic search a 4-bit capacitor code for the cut-off. A Verilog-A model, fitted to the transistors at each corner, carries the chip-level simulations.
+maulband is a differential fourth-order elliptic low-pass filter for the transmit baseband of a duty-cycled wideband radio on IHP SG13G2. It holds a 250 MHz cut-off after a production trim, with transmission zeros near 0.8 and 1 GHz that clear the DAC images, and it powers down between bursts. Two super-source-follower (SSF) biquads are cascaded: `ssf_n` has NMOS followers and shifts the level down by one Vgs, `ssf_p` has PMOS followers and shifts it back. Both run in class AB, so that a full-scale signal reaches the upper passband: in ssf_n the source of node X and the output sinks are driven from the signal through capacitors, and in ssf_p push devices from vdd, their gates coupled from X, share the output current with a level-shifted shunt. A source-follower buffer drives the mixer, a constant-gm bias on one rppd resistor sets every current, and in test mode a detector and the trim logic search a 4-bit capacitor code for the cut-off. A Verilog-A model, fitted to the transistors at each corner, carries the chip-level simulations.
 
 This README is the datasheet of the IP. The first biquad `ssf_n` is drawn, and every bench simulates its extracted layout with the fingers merged. Every other block is simulated from its schematic with estimated wire loads. Each figure below names its source (model, schematic with ssf_n extracted, or extracted alone) and its run.
 
@@ -25,7 +25,7 @@ The IP has these pins. The analog subcircuit `maulband` (`cells/maulband.sp`) ho
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, analog and logic |
 | inp, inn | in | DAC output, 0.8 V common mode, 200 ohm source on each leg |
-| outp, outn | out | to the mixer, about 0.34 V common mode |
+| outp, outn | out | to the mixer, about 0.35 V common mode |
 | en | in | 1 active, 0 powers down every analog bias and opens every array switch |
 | test | in | 1 switches in the attenuator and divider and powers the detector |
 | clk | in | trim clock, 20 MHz |
@@ -49,71 +49,108 @@ The part is trimmed once, on the tester at 27 C and 1.2 V, and then holds its ro
 
 ## 4 Results
 
-Every figure in this table comes from one sign-off run on 2026-12-22 at 22:33 UTC (`signoff run signoff/maulband.toml`, the design as it stands here), except trim_span, which comes from `signoff run signoff/ssf_n.toml` on the same design. The maulband run ended in SIGNOFF OPEN, with its one failure on the pending list, and the ssf_n run in SIGNOFF PASS. "Schematic" means every block from its schematic with ssf_n extracted, "extracted" ssf_n alone from its layout, "model" the Verilog-A model against the schematic, "RTL" and "gates" the logic's own benches and flow. The worst corner is the one nearest its limit. Rows marked "project" are the project's own.
+Every figure in this table comes from one sign-off run on 2026-12-23 at 08:49 UTC (`signoff run signoff/maulband.toml`, the design as it stands here), except trim_span, which comes from `signoff run signoff/ssf_n.toml` on the same design at 08:30 UTC. The maulband run ended in SIGNOFF FAIL on project rows that are all on the pending list (section 10), with every locked row met, and the ssf_n run in SIGNOFF PASS. "Schematic" means every block from its schematic with ssf_n extracted, "extracted" ssf_n alone from its layout, "model" the Verilog-A model against the schematic, "RTL" and "gates" the logic's own benches and flow. The worst corner is the one nearest its limit. Rows marked "project" are the project's own.
 
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
-| function_typical, image rejection after trim | >= 20 dB | 57.6 dB | | schematic | met |
-| function, image rejection after trim | >= 20 dB | 57.6 dB | 56.4 dB (ss_cold) | schematic | met |
-| ripple to 0.8 of the trimmed cut-off | <= 1 dB | 0.19 dB | 0.29 dB (ff_hot) | schematic | met |
-| rejection, 750 MHz to 2 GHz | >= 20 dB | 50.5 dB | 49.6 dB (ss_cold) | schematic | met |
-| hd3, 0.3 Vppd out, 25 MHz | <= -40 dBc | -73.3 dBc | -55.9 dBc (ss_cold) | schematic | met |
-| offset, sigma of 30 mismatch samples | <= 4 mV | 2.86 mV | | schematic | met |
-| cm_shift, ssf_p output less input CM | +-100 mV | 18.7 mV | 50.5 mV (ss_cold) | schematic | met |
-| trimmed_cutoff, trim at 27 C and 1.2 V | 225 to 275 MHz | 247.3 MHz | 247.3 MHz (tt) | schematic | met |
+| function_typical, image rejection after trim | >= 20 dB | 55.3 dB | | schematic | met |
+| function, image rejection after trim | >= 20 dB | 55.3 dB | 54.3 dB (ss_cold) | schematic | met |
+| ripple to 0.8 of the trimmed cut-off | <= 1 dB | 0.78 dB | 0.78 dB (tt) | schematic | met |
+| rejection, 750 MHz to 2 GHz | >= 20 dB | 50.8 dB | 49.7 dB (ss_cold) | schematic | met |
+| hd3, 0.3 Vppd out, 25 MHz | <= -40 dBc | -60.6 dBc | -53.2 dBc (ff_hot) | schematic | met |
+| offset, sigma of 30 mismatch samples | <= 4 mV | 3.18 mV | | schematic | met |
+| cm_shift, ssf_p output less input CM | +-100 mV | 38.0 mV | 39.1 mV (ss_cold) | schematic | met |
+| trimmed_cutoff, trim at 27 C and 1.2 V | 225 to 275 MHz | 251.5 MHz | 245.0 MHz (ss_cold) | schematic | met |
 | trim_span, ssf_n alone | >= 1.70 | 1.789 | 1.766 (ff_hot) | extracted | met |
-| wake, enable to 0.5 dB at 25 MHz | <= 150 ns | 37.1 ns | 64.2 ns (ss_cold) | schematic | met |
-| wake_stretch | <= 50 ns | 37.1 ns | 64.2 ns (ss_cold) | schematic | stretch, missed at ss_cold |
-| pd_current, analog and logic | <= 2 uA | | 1.79 uA (ff_hot) | schematic and gates | met |
-| active_power | <= 6 mW | 4.61 mW | | schematic | met |
-| stability, 20 mV step at code 0 | <= 50 ns | 7.6 ns | 9.2 ns (ss_cold) | schematic | met |
-| startup, latest of edge, pulses and ramp | <= 100 ns | 40.0 ns | 48.6 ns (ss_cold) | schematic | met |
-| model_cutoff, codes 0, 3, 8, 11 and 15 | <= 3 % | 0.64 % | 0.65 % (ss_cold) | model | met |
-| noise_stretch, 1 to 250 MHz | <= 250 uVrms | 115.4 uVrms | 115.4 uVrms (tt) | schematic, .noise | stretch, met |
+| wake, enable to 0.5 dB at 25 MHz | <= 150 ns | 75.4 ns | 110.0 ns (ss_cold) | schematic | met |
+| wake_stretch | <= 50 ns | 75.4 ns | 110.0 ns (ss_cold) | schematic | stretch, missed |
+| pd_current, analog and logic | <= 2 uA | | 1.76 uA (ff_hot) | schematic and gates | met |
+| active_power | <= 6 mW | 4.66 mW | | schematic | met |
+| stability, 20 mV step at code 0 | <= 50 ns | 9.0 ns | 10.6 ns (ss_cold) | schematic | met |
+| startup, latest of edge, pulses and ramp | <= 100 ns | 71.3 ns | 71.3 ns (tt) | schematic | met |
+| model_cutoff, codes 0, 3, 8, 11 and 15 | <= 3 % | 1.18 % | 1.26 % (ff_hot) | model | met |
+| noise_stretch, 1 to 250 MHz | <= 250 uVrms | 179.1 uVrms | 188.2 uVrms (ff_hot) | schematic, .noise | stretch, met |
 | logic_bench failures | 0 | 0 | | RTL | met |
 | logic_reset unknown outputs | 0 | 0 | | RTL | met |
 | flow_routed violations | 0 | 0 | | gates, routed | met |
 | flow_setup_slow / fast | >= 0 ns | 28.55 / 29.25 ns | | gates, routed | met |
 | flow_hold_slow / fast | >= 0 ns | 0.387 / 0.133 ns | | gates, routed | met |
 | flow_derate | >= 5 % | 5 % | | gates, routed | met |
-| drift at the held code (project) | +-3 % | 0 % | -1.59 % (ss_cold) | schematic | met |
-| detector_trip_mean (project) | +-1 % | -0.08 % | | schematic | met |
-| detector_trip_3sigma (project) | <= 2 % | 0.94 % | | schematic | met |
+| drift at the held code (project) | +-3 % | 0 % | -3.78 % (ss_cold) | schematic | missed |
+| detector_trip_mean (project) | +-1 % | 0.14 % | | schematic | met |
+| detector_trip_3sigma (project) | <= 2 % | 1.00 % | | schematic | met |
 | detector_common_mode (project) | +-0.1 dB | 0.000 dB | 0.000 dB | schematic | met |
-| trim_compression (project) | +-0.2 dB | -0.16 dB | -0.19 dB (ss_cold) | schematic | met |
+| trim_compression (project) | +-0.2 dB | -0.076 dB | -0.076 dB (tt) | schematic | met |
 | pd_held_code (project) | 6 | | 6 (ff_hot) | schematic and gates | met |
-| fullscale_compression, 200 MHz (project) | <= 1 dB | 4.66 dB | 10.9 dB (ss_cold) | schematic | missed |
+| fullscale_compression, 200 MHz (project) | <= 1 dB | 0.63 dB | 1.10 dB (ff_hot), 1.02 dB (ss_cold) | schematic | missed |
+| im3_upper, 180 and 190 MHz (project) | <= -30 dBc | -26.8 dBc | -21.7 dBc (ss_cold) | schematic | missed |
+| im3_close, 25 and 27.5 MHz (project) | <= -55 dBc | -61.5 dBc | -54.998 dBc (ff_hot) | schematic | missed |
+| headroom, least vds - vdsat (project) | >= 50 mV | 68.9 mV | 53.7 mV (ff_hot) | schematic | met |
+| ripple_code0 (project) | <= 1 dB | 0.80 dB | 0.80 dB (tt) | schematic | met |
+| ripple_code15 (project) | <= 1 dB | 0.85 dB | 0.85 dB (tt) | schematic | met |
+| supply_dm_25, every one of 30 samples (project) | >= 40 dB | | 26.6 dB (tt, sample 8) | schematic | missed |
+| supply_dm_100, every one of 30 samples (project) | >= 35 dB | | 29.1 dB (tt, sample 8) | schematic | missed |
+| supply_cm_100 (project) | >= 10 dB | 0.0 dB | -0.6 dB (ff_hot) | schematic | missed |
 
-The trimmed cut-off is 249.5 MHz at ss_cold and 251.0 MHz at ff_hot. The power-down figure is the whole IP at the reset code 6, with the trim logic as the kit's standard cells (0.82 uA) beside the analog part (0.97 uA). Every array switch opens in power-down, so only the logic's share moves with the held code (about 45 nA more at code 15).
+The trimmed cut-off is 245.0 MHz at ss_cold and 252.5 MHz at ff_hot. The power-down figure is the whole IP at the reset code 6, with the trim logic as the kit's standard cells (about 0.82 uA) beside the analog part (0.93 uA, model bench's wake run before the edge). Every array switch opens in power-down, so only the logic's share moves with the held code (about 45 nA more at code 15).
 
-The four planted faults are each caught in the same runs: the search decision inverted fails logic_bench, the bit-0 units of ssf_n drawn open fail LVS, the start-up sense device ten times too wide fails startup, and the first biquad's code bus reversed fails model_cutoff (the model's law, fitted at codes 0 and 15, no longer holds at code 8).
+The four planted faults are each caught in the same runs (the maulband run's three and the ssf_n run's one): the search decision inverted fails logic_bench, the bit-0 units of ssf_n drawn open fail LVS, the start-up sense device ten times too wide fails startup, and the first biquad's code bus reversed fails model_cutoff (the model's law, fitted at codes 0 and 15, no longer holds at code 8).
+
+### 4.1 Linearity
+
+A transmit signal fills the whole passband, so linearity is judged up to the band edge, each time at the code that an AC search at 27 C and 1.2 V on the corner's process and passives finds nearest 250 MHz, with the tones sized at the output from the corner's small-signal gain (`fullscale`, `im3_upper` and `im3_close` benches). The figure shows the compression of one tone of 0.3 Vppd at the output and the worse third-order product of two tones of 0.15 Vppd each, 10 MHz apart, over frequency at tt (`linearity_sweep` bench, fresh run by `make plots`, schematic with ssf_n extracted).
+
+![Linearity at tt](doc/linearity.png)
+
+The table gives the rows at each corner (sign-off run above). The beat of the close pair at the spacing, the sign of an envelope on a node that both sides share, is -101 dBc at tt and -76 dBc at ff_hot.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Compression at 200 MHz, 0.3 Vppd out | 0.63 dB | 1.02 dB | 1.10 dB | 1 dB |
+| IM3, 180 and 190 MHz, 0.15 Vppd each | -26.8 dBc | -21.7 dBc | -28.0 dBc | -30 dBc |
+| IM3, 25 and 27.5 MHz, 0.15 Vppd each | -61.5 dBc | -57.7 dBc | -55.0 dBc | -55 dBc |
+| HD3 at 25 MHz, 0.3 Vppd out | -60.6 dBc | -55.5 dBc | -53.2 dBc | -40 dBc |
+
+Most of what is left comes from ssf_p, whose node X swings by about 0.2 V a side at 200 MHz; the failure notes on full-scale compression and on upper-passband IM3 give the cause and the attempts.
+
+### 4.2 Power by block
+
+The supply current splits as follows at tt (operating point at code 7 with each block on its own supply source, copy of the project, every block from its schematic). The sum, 3.95 mA or 4.74 mW, is a little above the power bench's transient figure of 4.66 mW.
+
+| Block | Current | Power |
+|---|---|---|
+| bias | 0.13 mA | 0.16 mW |
+| ssf_n | 1.10 mA | 1.32 mW |
+| ssf_p | 1.50 mA | 1.80 mW |
+| buffer | 1.21 mA | 1.45 mW |
+| code driver, attenuator, detector | below 1 uA | |
 
 ## 5 Trim
 
-In test mode the tester drives 0.3 Vppd at 250 MHz. A switched rppd shunt attenuates it at the pins, a divider taps the reference, and two AC-coupled rectifiers (three gain stages and a valley follower each) feed a comparator whose output `cmp` is high when the filter output lies below the reference. The logic binary-searches the smallest code whose output falls below the reference, starting at code 8, in at most five trials of 400 ns. Each trial code sits at one place in the search tree, so the trial code alone holds the search state. The divider places the trip 2% of cut-off above the -3 dB point, half a code step near 250 MHz, so that the search errs by at most half a step either way. The tester should wait 1 us after `test` rises before the start edge, because the detector's tail gates settle onto the bias line. The stored code is loaded later through `code_in` and `load`.
+In test mode the tester drives 0.3 Vppd at 250 MHz. A switched rppd shunt attenuates it at the pins, a divider taps the reference, and two AC-coupled rectifiers (three gain stages and a valley follower each) feed a comparator whose output `cmp` is high when the filter output lies below the reference. The logic binary-searches the smallest code whose output falls below the reference, starting at code 8, in at most five trials of 400 ns. Each trial code sits at one place in the search tree, so the trial code alone holds the search state. The divider (ratio 0.628, set for the gain of the class-AB sections) places the trip 2% of cut-off above the -3 dB point, half a code step near 250 MHz, so that the search errs by at most half a step either way. The tester should wait 1 us after `test` rises before the start edge, because the detector's tail gates settle onto the bias line. The stored code is loaded later through `code_in` and `load`.
 
-The figure shows the search at tt from a fresh run of the chain bench (`make plots`, schematic): codes 8, 4, 6 and 5, then code 6.
+The figure shows the search at tt from a fresh run of the chain bench (`make plots`, schematic with ssf_n extracted).
 
 ![Trim search at tt](doc/trim_search.png)
 
-The code scales each capacitor array as fixed units plus 1, 2, 4 and 8 switched units. At tt the cut-off runs from 331.6 MHz at code 0 to 181.5 MHz at code 15 (model bench, sign-off run, schematic), a step of 5.5% at code 0 and 3.0% at code 15. The trim budget below is built from measured terms, each named with its run; the terms add with their signs, because the trimmed_cutoff rows are single runs.
+The code scales each capacitor array as fixed units plus 1, 2, 4 and 8 switched units. At tt the cut-off runs from 327.5 MHz at code 0 to 190.2 MHz at code 15 (model bench, sign-off run, schematic), a step of about 5% at code 0 and 3% at code 15. The trim budget below is built from measured terms, each named with its run; the terms add with their signs, because the trimmed_cutoff rows are single runs.
 
 | Term | Figure | Run |
 |---|---|---|
 | Code step, centred | -3.0 to +2.0% at code 2 (ss), -1.5 to +2.0% at code 10 (ff) | step law at tt; the centre from the divider |
-| Detector, mean | -0.08% | `detector_trip`, 30 samples, tt, sign-off run |
-| Detector, three sigma | 0.94% | same run |
-| Compression of the trim tone | -0.13 to -0.19 dB, about +0.6 to +0.9% | `chain`, trim_gain_error_db, sign-off run |
-| Drift at the held code | -1.59% (ss_cold), -1.18% (ff_hot) | `chain`, sign-off run |
-| Found code and cut-off | tt: 6, 247.3 MHz; ss_cold: 2, 249.5 MHz; ff_hot: 10, 251.0 MHz | `chain`, sign-off run |
+| Detector, mean | 0.14% | `detector_trip`, 30 samples, tt, sign-off run |
+| Detector, three sigma | 1.00% | same run |
+| Compression of the trim tone | -0.073 to -0.076 dB, about +0.3% | `chain`, trim_gain_error_db, sign-off run |
+| Drift at the held code | -3.78% (ss_cold), +0.59% (ff_hot) | `chain`, sign-off run |
+| Found code and cut-off | tt: 6, 251.5 MHz; ss_cold: 2, 245.0 MHz (254.6 MHz at 27 C and 1.2 V); ff_hot: 11, 252.5 MHz | `chain`, sign-off run |
 
 No search ended on a range flag at any corner, and every one kept at least one spare code at each end.
 
 ## 6 Power-down and wake
 
-When `en` is low every bias line goes to its off rail, PMOS headers cut the shunts of ssf_n and the buffer's drains, and the code driver opens every array switch, so that no switch gate draws tunnelling current. The logic stays powered and keeps its code. The pd bench starts in power-down, resets the logic, stops the clock and reads the current after it settles. Its 1.79 uA at ff_hot (sign-off run) splits into 0.82 uA for the logic's 22 flip-flops and 89 other cells, and 0.97 uA for the analog part, mainly the off current sources of both sections and the ssf_n header. The failure note on power-down leakage gives the paths and the three attempts that led here.
+When `en` is low every bias line goes to its off rail, PMOS headers cut the shunts of ssf_n and the buffer's drains, and the code driver opens every array switch, so that no switch gate draws tunnelling current. The logic stays powered and keeps its code. The pd bench starts in power-down, resets the logic, stops the clock and reads the current after it settles. Its 1.76 uA at ff_hot (sign-off run) splits into about 0.82 uA for the logic's 22 flip-flops and 89 other cells, and 0.93 uA for the analog part, mainly the off current sources of both sections and the ssf_n header. The class-AB devices that stay on the supply in power-down (the ssf_p push replica, its tie and the X clamps) sit behind the bias lines or run at L = 0.3 um, and the clamps hold X of ssf_p at vss so that the operating point converges directly. The failure note on power-down leakage gives the paths and the three attempts that led here.
 
-The wake figure shows the output after the enable edge at tt (wake bench, fresh run by `make plots`, schematic). The output is within 0.5 dB of its settled tone 37.1 ns after the edge at tt, 64.2 ns at ss_cold and 20.6 ns at ff_hot (sign-off run).
+The wake figure shows the output after the enable edge at tt (wake bench, fresh run by `make plots`, schematic). The output is within 0.5 dB of its settled tone 75.4 ns after the edge at tt, 110.0 ns at ss_cold and 54.8 ns at ff_hot (sign-off run). The class-AB gate networks set it: their bias resistors and the push replica current were sized for it.
 
 ![Wake at tt](doc/wake.png)
 
@@ -125,21 +162,21 @@ The model bench (`benches/model.tcl`) runs at each corner through the sign-off h
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ssf_n f0, code 0 / 15 | 305.9 / 175.6 MHz | 250.6 / 142.9 MHz | 373.1 / 214.8 MHz |
-| ssf_n Q, code 0 / 15 | 0.558 / 0.537 | 0.577 / 0.558 | 0.541 / 0.519 |
-| ssf_n fz, code 0 / 15 | 940 / 592 MHz | 778 / 481 MHz | 1125 / 725 MHz |
-| ssf_p f0, code 0 / 15 | 327.5 / 170.7 MHz | 275.2 / 141.9 MHz | 389.6 / 206.3 MHz |
-| ssf_p Q, code 0 / 15 | 1.676 / 1.680 | 1.704 / 1.656 | 1.603 / 1.617 |
-| ssf_p fz, code 0 / 15 | 1234 / 836 MHz | 1052 / 714 MHz | 1473 / 995 MHz |
-| buffer gain | 0.770 | 0.762 | 0.782 |
-| k3, code 0 / 15 | 0.072 / 0.154 V^-2 | 0.351 / 0.103 V^-2 | 0.070 / 0.035 V^-2 |
-| wake time constant | 13.1 ns | 22.7 ns | 7.3 ns |
-| supply current, active | 3.84 mA | 2.46 mA | 5.51 mA |
-| model cut-off error, worst of five codes | 0.64% (code 0) | 0.65% (code 3) | 0.64% (code 0) |
+| ssf_n f0, code 0 / 15 | 274.0 / 165.7 MHz | 226.8 / 136.2 MHz | 325.6 / 198.9 MHz |
+| ssf_n Q, code 0 / 15 | 0.660 / 0.609 | 0.640 / 0.588 | 0.680 / 0.624 |
+| ssf_n fz, code 0 / 15 | 837 / 563 MHz | 724 / 469 MHz | 953 / 669 MHz |
+| ssf_p f0, code 0 / 15 | 316.9 / 180.0 MHz | 261.3 / 146.2 MHz | 377.9 / 217.8 MHz |
+| ssf_p Q, code 0 / 15 | 1.700 / 1.702 | 1.734 / 1.727 | 1.588 / 1.602 |
+| ssf_p fz, code 0 / 15 | 1140 / 871 MHz | 965 / 731 MHz | 1301 / 1000 MHz |
+| buffer gain | 0.771 | 0.761 | 0.782 |
+| k3, code 0 / 15 | 0.127 / 0.276 V^-2 | 0.247 / 0.766 V^-2 | 0.344 / 0.409 V^-2 |
+| wake time constant | 26.7 ns | 38.9 ns | 19.4 ns |
+| supply current, active | 3.95 mA | 2.46 mA | 5.73 mA |
+| model cut-off error, worst of five codes | 1.18% (code 8) | 1.04% (code 8) | 1.26% (code 8) |
 
-The model's power-down current comes from the first 100 ns of the wake run, before the enable edge, with the analog part alone. It reads 0.96 uA at ff_hot and a few nA at the other corners (-4 nA at ss_cold, where the nodes are still settling), so the pd bench is the figure to use.
+The model's power-down current comes from the first 100 ns of the wake run, before the enable edge, with the analog part alone. It reads 0.93 uA at ff_hot and a few nA at the other corners (-9 nA at ss_cold, where the nodes are still settling), so the pd bench is the figure to use.
 
-The figure compares the transistors (solid) and the model (dashed) at codes 0, 8 and 15 at tt (model bench, fresh run by `make plots`). The model's ripple and rejection are printed beside the transistors' at every compared code; at tt (sign-off run) the model reads a ripple of 0.40 dB at code 0 against 0.34 dB, and a rejection of 49.8 dB at code 8 against 51.0 dB.
+The figure compares the transistors (solid) and the model (dashed) at codes 0, 8 and 15 at tt (model bench, fresh run by `make plots`). The model's ripple and rejection are printed beside the transistors' at every compared code; at tt (sign-off run) the model reads a ripple of 0.72 dB at code 0 against 0.80 dB, and a rejection of 48.8 dB at code 8 against 51.6 dB.
 
 ![Response over codes at tt](doc/response_codes.png)
 
@@ -159,12 +196,19 @@ Every locked row is met at every crossing (run of 2026-12-22, 22:40 UTC, schemat
 
 ## 10 Rows still missed
 
-The pending list `signoff/pending` holds every open row, each with its reason, and CI prints it. Two rows are open.
+The pending list `signoff/pending` holds every open row and every part not built yet, each with its reason, and CI prints it. Every locked row of the specification is met. These project rows are open, each with three or more attempts recorded in its failure note.
 
-| Row | Limit | Best figure | Reason |
+| Row | Limit | Figure (sign-off run) | Cause and note |
 |---|---|---|---|
-| fullscale_compression (project) | <= 1 dB | 1.46 dB at tt (a recorded attempt, not kept); 4.66 dB at tt and 10.9 dB at ss_cold as built | each SSF device would need gm/Id near 9 S/A, about 6.3 mW at tt; three attempts are recorded in the failure note on full-scale compression |
-| wake_stretch | <= 50 ns | 37.1 ns at tt, 64.2 ns at ss_cold | a stretch row, which gates nothing |
+| fullscale_compression | <= 1 dB | 1.10 dB (ff_hot), 1.02 dB (ss_cold), 0.63 dB (tt) | X of ssf_p lifts under signal and its follower reaches triode at the peaks; failure note on full-scale compression |
+| im3_upper | <= -30 dBc | -21.7 dBc (ss_cold), -26.8 dBc (tt) | same cause; failure note on upper-passband IM3 |
+| im3_close | <= -55 dBc | -54.998 dBc (ff_hot), -61.5 dBc (tt) | the output common mode follows the envelope; design review, finding 41 |
+| drift | +-3 % | -3.78 % (ss_cold) | the push devices of ssf_p lose gm at 1.08 V; note on cut-off drift at low supply |
+| supply_cm_100 | >= 10 dB | -0.6 dB (ff_hot) | node X of ssf_n follows vdd; failure note on supply and common mode |
+| supply_dm_25, supply_dm_100 | >= 40 dB, >= 35 dB | 26.6 dB, 29.1 dB (tt, worst of 30 samples) | the same common mode, turned differential by mismatch and by the uneven wiring of the drawn first biquad |
+| wake_stretch | <= 50 ns | 110.0 ns (ss_cold) | a stretch row, which gates nothing |
+
+The list also names what is not built yet: the drawn second biquad with its configuration (trim_span of ssf_p alone), the redraw of the first biquad with its rc row (findings 32 to 35, 48 and 49 of the design review), the model's band-edge compression (finding 51), the bound of 0.8 of the quiescent current at full scale, the bottom plates of the off C1 units of ssf_p (finding 57) and the compression at 85 C and 1.08 V (findings 53 and 58).
 
 ## 11 Use
 
@@ -181,7 +225,7 @@ The tests that CI runs (unit tests of the measurement code, the d_cosim and mode
 | Target | Does |
 |---|---|
 | `make sweep` | fits the model at the three corners, records its ripple, rejection and trim search over every code in `doc/sweep.rst` |
-| `make plots` | runs the chain, wake and model benches afresh at tt into `build/plots/` and draws the figures of this datasheet in `doc/` with gnuplot, then the layout picture |
+| `make plots` | runs the chain, wake, model and linearity sweep benches afresh at tt into `build/plots/` and draws the figures of this datasheet in `doc/` with gnuplot, then the layout picture |
 | `make crossings` | runs the crossing corners |
 | `make layout`, `make layout-picture` | writes `build/layout/ssf_n.gds`, draws the layout picture |
 
@@ -202,7 +246,7 @@ The repository is laid out as follows.
 | cells/ | one hand-written SPICE subcircuit a block, `maulband.sp` is the top level |
 | layout/ | the layout script of ssf_n and the finger merger of its extraction |
 | model/ | the Verilog-A model and its parameter cards |
-| benches/ | ngspice testbenches, the chain and model benches (`chain.tcl`, `model.tcl`), the model sweep (`sweep.tcl`), the measurement and fitting procs (`measure.tcl`, `fit.tcl`, `post.tcl`, `detector_post.tcl`, `startup_post.tcl`) and the crossing configurations |
+| benches/ | ngspice testbenches, the chain, model, linearity and operating-point benches (`chain.tcl`, `model.tcl`, `linearity.tcl`, `headroom.tcl`), the model sweep (`sweep.tcl`), the measurement and fitting procs (`measure.tcl`, `fit.tcl`, `post.tcl`, `detector_post.tcl`, `startup_post.tcl`) and the crossing configurations |
 | rtl/, tb/ | trim logic, its d_cosim wrapper, its two testbenches and their shared set-up |
 | flow/ | OpenROAD configuration, constraints and run script of the trim logic, and the gate netlist for the pd bench (`synth_gates.tcl`, `gates_spice.tcl`) |
 | signoff/ | the configurations, the locked limits and the pending list |

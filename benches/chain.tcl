@@ -328,13 +328,19 @@ proc drift_pct {cutoff trim_cutoff} {
     return [expr {100.0 * ($cutoff / $trim_cutoff - 1)}]
 }
 
-proc main {} {
-    global env cosim t_gain t_tone t_hold_end trim_vdd
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+# A command bench runs only under signoff, which sets these variables.
+proc require_signoff {bench names} {
+    global env
+    foreach name $names {
         if {![info exists env($name)]} {
-            error "chain: $name is not set, run through signoff"
+            error "$bench: $name is not set, run through signoff"
         }
     }
+}
+
+proc main {} {
+    global env cosim t_gain t_tone t_hold_end trim_vdd
+    require_signoff chain {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
     set vdd $env(SIGNOFF_VDD)
     if {![file exists $cosim]} {
         error "chain: no d_cosim library $cosim, run make cosim"

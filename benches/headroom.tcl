@@ -188,11 +188,7 @@ proc margins {devices values report} {
 
 proc headroom_main {} {
     global env root modes
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)]} {
-            error "headroom: $name is not set, run through signoff"
-        }
-    }
+    require_signoff headroom {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
     set text ""
     foreach file [list $env(SIGNOFF_NETLIST) [file join $root cells maulband.sp]] {
         set channel [open $file r]

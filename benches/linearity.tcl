@@ -187,11 +187,7 @@ proc sweep {code gain} {
 
 proc linearity_main {} {
     global env tests bench
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)]} {
-            error "$bench: $name is not set, run through signoff"
-        }
-    }
+    require_signoff $bench {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
     if {![dict exists $tests $bench] && $bench ne "sweep"} {
         error "usage: tclsh linearity.tcl [join [dict keys $tests] |]|sweep"
     }

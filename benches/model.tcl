@@ -107,11 +107,7 @@ proc write_response {file f transistors model} {
 
 proc main {} {
     global env osdi fit_codes test_codes fit_low fit_high
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists env($name)]} {
-            error "model: $name is not set, run through signoff"
-        }
-    }
+    require_signoff model {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
     if {![file exists $osdi]} {
         error "model: no compiled model $osdi, run make model"
     }

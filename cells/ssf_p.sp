@@ -155,12 +155,12 @@ XM4P  outp vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; 114 units of 2.5 
 XM4N  outn vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; matched to XM4P
 
 * C1 from X to the output
-XC1P  xp   outp sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.951u nf=9.3 wsw=2.5u cbp=2f ; 24 fF units, 220 fF fixed, so that f0 and Q scale with the code as in ssf_n
-XC1N  xn   outn sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=3.951u nf=9.3 wsw=2.5u cbp=2f ; matched to the P side
+XC1P  xp   outp sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=4.2855u nf=9.3 wsw=2.5u cbp=2f ; 28 fF units, 259 fF fixed, so that f0 and Q scale with the code as in ssf_n
+XC1N  xn   outn sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=4.2855u nf=9.3 wsw=2.5u cbp=2f ; matched to the P side
 
 * C2 from the output to ground
-XC2P  outp vss  s0 s1 s2 s3 vss ssf_p_c2 wu=13.55u nf=9.3 wsw=5.6u cbp=4f ; 278 fF units, 2.58 pF fixed, Q 1.69 at codes 0, 6 and 15 (tt)
-XC2N  outn vss  s0 s1 s2 s3 vss ssf_p_c2 wu=13.55u nf=9.3 wsw=5.6u cbp=4f ; matched to the P side
+XC2P  outp vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.4925u nf=9.3 wsw=5.6u cbp=4f ; 236 fF units, 2.20 pF fixed; Q 1.58 (tt) flattens the chain with the drawn ssf_n, whose wiring raises its own Q to 0.67
+XC2N  outn vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.4925u nf=9.3 wsw=5.6u cbp=4f ; matched to the P side
 
 * CZ from the output to the input, fixed
 * With Cgs of M1 it sets the zero. C1 alone moves the zero with the code as

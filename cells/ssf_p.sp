@@ -119,7 +119,7 @@ XMWN  wn   vbw  vss vss  sg13_lv_nmos w=2u   l=4u            ; matched to XMWP
 * node X sinks, cascoded
 * The conductance at X sets the damping. The cascode gives about 23 uS against
 * 84 uS of the former triode stack, which with the drain conductance of M1
-* (73 uS) keeps Q at 1.66. The cascode is short and only half as wide as the
+* (73 uS) lets the arrays set Q. The cascode is short and only half as wide as the
 * lower device, because its drain capacitance sits on X.
 XM3P  xp   vb3c sp  vss  sg13_lv_nmos w=224u l=0.25u ng=56   ; 296 uA for M1 and the level shift, 63 mV of margin (tt), 83 mV (ff_hot)
 XM3N  xn   vb3c sn  vss  sg13_lv_nmos w=224u l=0.25u ng=56   ; matched to XM3P

@@ -185,8 +185,8 @@ plot-linearity: extracted
 # -----------------------------------------------------------------------------
 
 # Each block's shortest bench at the crossings that the ranges allow. The
-# results are recorded by hand in doc/crossings.rst.
-CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_wcs,tt_bcs,ff_cold_high
+# results are copied from the run into doc/crossings.rst.
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs_hot,ss_wcs_hot,ss_bcs,ff_wcs,tt_wcs,tt_bcs,ff_cold_high
 
 .PHONY: crossings
 

@@ -96,7 +96,7 @@ Cwt   top vss {7*cbp}
 * -----------------------------------------------------------------------------
 * Near the cut-off every device swings with a capacitor current set by the
 * response, so each one runs at a low gm/Id: the followers near 9 S/A, the
-* shunt M2 near 3.5 S/A behind a level shift, and the push device M7 beside
+* shunt M2 near 5 S/A behind a level shift, and the push device M7 beside
 * it. M7 and M2 form a class-AB pair on each output.
 .subckt ssf_p inp inn outp outn s0 s1 s2 s3 sb0 sb1 sb2 sb3 vbn vbp enb vdd vss
 
@@ -107,7 +107,7 @@ Cwt   top vss {7*cbp}
 * The drain goes straight to X. A cascode under M1 left it in triode at the
 * signal peaks and set the 25 MHz HD3, while X has to swing by 0.2 V at
 * 200 MHz.
-XM1P  xp   inp  outp wp  sg13_lv_pmos w=64u  l=0.3u  ng=8    ; gm1 2.75 mS at 289 uA (tt), Vsd 0.43 V, 141 mV of margin at ff_hot
+XM1P  xp   inp  outp wp  sg13_lv_pmos w=64u  l=0.3u  ng=8    ; gm1 2.75 mS at 289 uA (tt), Vsd 0.41 V, 74 mV of margin at ss, bcs, 85 C
 XM1N  xn   inn  outn wn  sg13_lv_pmos w=64u  l=0.3u  ng=8    ; matched to XM1P
 XRWP  outp wp   vss      rppd w=0.5u l=29.07u b=0            ; 15 kohm at 10.7 uA, 0.16 V of well bias
 XRWN  outn wn   vss      rppd w=0.5u l=29.07u b=0            ; matched to XRWP
@@ -121,7 +121,7 @@ XMWN  wn   vbw  vss vss  sg13_lv_nmos w=2u   l=4u            ; matched to XMWP
 * 84 uS of the former triode stack, which with the drain conductance of M1
 * (73 uS) lets the arrays set Q. The cascode is short and only half as wide as the
 * lower device, because its drain capacitance sits on X.
-XM3P  xp   vb3c sp  vss  sg13_lv_nmos w=224u l=0.25u ng=56   ; 296 uA for M1 and the level shift, 63 mV of margin (tt), 83 mV (ff_hot)
+XM3P  xp   vb3c sp  vss  sg13_lv_nmos w=224u l=0.25u ng=56   ; 296 uA for M1 and the level shift, 86 mV of margin (tt), 79 mV (ff_hot)
 XM3N  xn   vb3c sn  vss  sg13_lv_nmos w=224u l=0.25u ng=56   ; matched to XM3P
 XM6P  sp   vb3  vss vss  sg13_lv_nmos w=448u l=1u    ng=112  ; 20 S/A, Vds 0.21 V at every corner, 59 mV of margin at ff_hot
 XM6N  sn   vb3  vss vss  sg13_lv_nmos w=448u l=1u    ng=112  ; matched to XM6P
@@ -131,12 +131,16 @@ XMZP  xp   enb  vss vss  sg13_lv_nmos w=0.5u l=0.13u         ; clamp, off while 
 XMZN  xn   enb  vss vss  sg13_lv_nmos w=0.5u l=0.13u         ; matched to XMZP
 
 * shunt M2 on vss, its gate shifted above X
-XM2P  outp g2p  vss vss  sg13_lv_nmos w=3u   l=0.3u          ; gm2 1.4 mS at 408 uA (tt), 5.3 S/A at ss_cold
-XM2N  outn g2n  vss vss  sg13_lv_nmos w=3u   l=0.3u          ; matched to XM2P
-XM9P  g2p  vbp  vdd vdd  sg13_lv_pmos w=12u  l=0.5u  ng=3    ; 3 units, 7.5 uA through the shift resistor
+* The gate of M2 is also the drain of M9, so M2 is made wide enough to keep
+* its Vgs 0.28 V below vdd at 1.08 V and 85 C on every process and passive
+* corner, and the shift is cut to hold X where the sinks and M1 both keep
+* their margins.
+XM2P  outp g2p  vss vss  sg13_lv_nmos w=6u   l=0.3u          ; gm2 2.1 mS at 415 uA, Vgs 0.67 V (tt); 0.80 V at ss, bcs, 85 C
+XM2N  outn g2n  vss vss  sg13_lv_nmos w=6u   l=0.3u          ; matched to XM2P
+XM9P  g2p  vbp  vdd vdd  sg13_lv_pmos w=12u  l=0.5u  ng=3    ; 3 units, 7.5 uA through the shift resistor, 0.12 V of margin at ss, bcs, 85 C
 XM9N  g2n  vbp  vdd vdd  sg13_lv_pmos w=12u  l=0.5u  ng=3    ; matched to XM9P
-XR2P  g2p  xp   vss      rppd w=0.5u l=115u b=0              ; 59 kohm, 0.44 V of shift, X at 0.41 V (tt) and 0.43 V (ss_cold)
-XR2N  g2n  xn   vss      rppd w=0.5u l=115u b=0              ; matched to XR2P
+XR2P  g2p  xp   vss      rppd w=0.5u l=60u b=0               ; 31 kohm, 0.24 V of shift, X at 0.43 V (tt), 0.52 V at most
+XR2N  g2n  xn   vss      rppd w=0.5u l=60u b=0               ; matched to XR2P
 XCSP  xp   g2p  cap_cmim w=11.5u l=11.5u                     ; 0.2 pF, passes vx to the gate above 12 MHz
 XCSN  xn   g2n  cap_cmim w=11.5u l=11.5u                     ; matched to XCSP
 
@@ -155,18 +159,18 @@ XM4P  outp vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; 114 units of 2.5 
 XM4N  outn vbp  vdd vdd  sg13_lv_pmos w=456u l=0.5u  ng=114  ; matched to XM4P
 
 * C1 from X to the output
-XC1P  xp   outp sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=4.2855u nf=9.3 wsw=2.5u cbp=2f ; 28 fF units, 259 fF fixed, so that f0 and Q scale with the code as in ssf_n
-XC1N  xn   outn sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=4.2855u nf=9.3 wsw=2.5u cbp=2f ; matched to the P side
+XC1P  xp   outp sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=4.4639u nf=9.3 wsw=2.5u cbp=2.2f ; 30 fF units, 283 fF fixed, so that f0 and Q scale with the code as in ssf_n
+XC1N  xn   outn sb0 sb1 sb2 sb3 vdd vss ssf_p_c1 wu=4.4639u nf=9.3 wsw=2.5u cbp=2.2f ; matched to the P side
 
 * C2 from the output to ground
-XC2P  outp vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.4925u nf=9.3 wsw=5.6u cbp=4f ; 236 fF units, 2.20 pF fixed; Q 1.58 (tt) flattens the chain with the drawn ssf_n, whose wiring raises its own Q to 0.67
-XC2N  outn vss  s0 s1 s2 s3 vss ssf_p_c2 wu=12.4925u nf=9.3 wsw=5.6u cbp=4f ; matched to the P side
+XC2P  outp vss  s0 s1 s2 s3 vss ssf_p_c2 wu=13.120u nf=9.3 wsw=5.6u cbp=4.4f ; 262 fF units, 2.44 pF fixed; Q 1.58 to 1.65 (tt) flattens the chain with the drawn ssf_n, whose wiring raises its own Q to 0.67
+XC2N  outn vss  s0 s1 s2 s3 vss ssf_p_c2 wu=13.120u nf=9.3 wsw=5.6u cbp=4.4f ; matched to the P side
 
 * CZ from the output to the input, fixed
 * With Cgs of M1 it sets the zero. C1 alone moves the zero with the code as
 * far as the response needs, and switched CZ units moved it too far.
-XCZP  outp inp  cap_cmim w=9.111u l=9.111u                   ; 126 fF
-XCZN  outn inn  cap_cmim w=9.111u l=9.111u                   ; matched to XCZP
+XCZP  outp inp  cap_cmim w=10.16u l=10.16u                   ; 157 fF
+XCZN  outn inn  cap_cmim w=10.16u l=10.16u                   ; matched to XCZP
 
 * -----------------------------------------------------------------------------
 * Bias, common to both sides
@@ -211,8 +215,8 @@ CwOP  outp vss 30f
 CwON  outn vss 30f
 CwWP  wp   vss 30f                                           ; n-well to substrate and wiring
 CwWN  wn   vss 30f
-CwZP  inp  vss 15f                                           ; bottom plate of XCZP
-CwZN  inn  vss 15f
+CwZP  inp  vss 19f                                           ; bottom plate of XCZP
+CwZN  inn  vss 19f
 CwGP  g2p  vss 4f                                            ; bottom plate of XCSP
 CwGN  g2n  vss 4f
 CwSP  g7p  vss 6f                                            ; bottom plate of XC7P

@@ -328,10 +328,10 @@ ss_hot_lo are 85 C at 1.08 V).
 |      | ratioed on vbp. M7 fell to 8 nA, X to 0.06   |          | of the project)                              |                                              |
 |      | V, and no code reached 250 MHz (ff, bcs)     |          |                                              |                                              |
 +------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
-| 53   | Compression at 200 MHz above 1 dB at 85 C    | serious  | Not fixed. A mean-current loop on the push   | row fullscale_compression at the locked      |
-|      | and 1.08 V: 2.4 dB at ff, 2.1 dB at ss, with |          | devices and more drain room for M1 and M9    | corners; the fullscale bench at the          |
-|      | the ssf_p follower 117 mV into triode at the |          | are the next step                            | crossings of make crossings; listed in       |
-|      | peaks and M9 out of saturation at rest by 24 |          |                                              | signoff/pending                              |
+| 53   | Compression at 200 MHz above 1 dB at 85 C    | serious  | Partly fixed by 59: 0.87 dB at ff with bcs   | row fullscale_compression at the locked      |
+|      | and 1.08 V: 2.4 dB at ff, 2.1 dB at ss, with |          | passives, 0.81 dB at ss with wcs passives,   | corners; the fullscale bench at the          |
+|      | the ssf_p follower 117 mV into triode at the |          | 1.67 dB at ss with bcs passives (fullscale   | crossings of make crossings; listed in       |
+|      | peaks and M9 out of saturation at rest by 24 |          | bench, make crossings)                       | signoff/pending                              |
 |      | to 28 mV                                     |          |                                              |                                              |
 +------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | 54   | The two-tone IM3 intents are missed: -27.2   | serious  | Not fixed, same cause as 53; failure note on | rows im3_upper and im3_close                 |
@@ -353,8 +353,8 @@ ss_hot_lo are 85 C at 1.08 V).
 |      | they swing above vdd (1.217 V at 1.08 V),    |          | it at the level of X                         |                                              |
 |      | which forward-biases the switch drains       |          |                                              |                                              |
 +------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
-| 58   | M9 of ssf_p (the level-shift source) is out  | minor    | Not fixed, with 53                           | the headroom bench at the locked corners;    |
-|      | of saturation by 24 to 28 mV at rest at 1.08 |          |                                              | listed with 53                               |
+| 58   | M9 of ssf_p (the level-shift source) is out  | minor    | Fixed by 59                                  | the crossing configuration, row              |
+|      | of saturation by 24 to 28 mV at rest at 1.08 |          |                                              | trimmed_cutoff                               |
 |      | V and 85 C                                   |          |                                              |                                              |
 +------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 
@@ -363,3 +363,15 @@ above its input), the active power (4.7 mW at tt), the power-down current
 (0.96 uA at ff_hot), the wake (within 120 ns at every corner it ran) and the
 response over all sixteen codes sound.
 
+8 Faults found at the crossings
+===============================
+
+This fault was found by a crossing run after the reviews.
+
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| #    | Failing case                                 | Severity | Fix or reason for none                       | Covered by                                   |
++======+==============================================+==========+==============================================+==============================================+
+| 59   | At 85 C and 1.08 V on ss with bcs passives   | blocking | M2 widened, shift cut; failure note on the   | the crossing configuration, rows             |
+|      | the trimmed chain read 200.6 MHz and 2.67 dB |          | level shift of ssf_p                         | trimmed_cutoff and ripple                    |
+|      | of ripple, M9 out of saturation              |          |                                              |                                              |
++------+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+

@@ -79,5 +79,11 @@ Attempts on the class-AB design (``fullscale`` bench, signoff sim):
 +---+-----------------------------------------------------+----------+----------+----------+----------------+
 
 Attempt 6 also raised the wake at ss_cold from 109 to 140 ns, so it was not
-kept. The row stays listed. The next step is a push bias from a loop that
-senses the mean current of M7, so that X keeps its level under signal.
+kept.
+
+Met. With the arrays retuned for the drawn ssf_n (Q of ssf_p 1.58) and the
+shunt M2 of ssf_p widened to 6 um for the headroom of its level shift (see
+the failure note on that level shift), the tone loses 0.52 dB at tt, 0.95 dB
+at ss_cold and 0.55 dB at ff_hot (``fullscale`` bench, sign-off run with
+ssf_n extracted), and the row is met at every locked corner. At 85 C and
+1.08 V on ss with bcs passives it loses 1.67 dB, which stays listed.

@@ -47,54 +47,56 @@ The part is trimmed once, on the tester at 27 C and 1.2 V, and then holds its ro
 | Load | 250 fF on each output, 2 kohm across |
 | Trim clock | 20 MHz |
 
+One crossing inside this range misses a row of the specification: on ss transistors with bcs passives at 85 C and 1.08 V, HD3 at 25 MHz is -38.3 dBc against -40 dBc (crossing configuration, section 8). The cut-off and ripple are met there.
+
 ## 4 Results
 
-Every figure in this table comes from one sign-off run on 2026-12-23 at 08:49 UTC, before the last retune of the ssf_p arrays (Q 1.69 to 1.58); the run after it (10:34 UTC) met im3_close at every corner (-55.2 dBc at ff_hot), fullscale_compression at ff_hot (0.86 dB) and lowered the ripple to 0.31 dB, and this table is not yet updated from it (`signoff run signoff/maulband.toml`, the design as it stands here), except trim_span, which comes from `signoff run signoff/ssf_n.toml` on the same design at 08:30 UTC. The maulband run ended in SIGNOFF FAIL on project rows that are all on the pending list (section 10), with every locked row met, and the ssf_n run in SIGNOFF PASS. "Schematic" means every block from its schematic with ssf_n extracted, "extracted" ssf_n alone from its layout, "model" the Verilog-A model against the schematic, "RTL" and "gates" the logic's own benches and flow. The worst corner is the one nearest its limit. Rows marked "project" are the project's own.
+Every figure in this table comes from one sign-off run on 2026-12-23 at 23:10 UTC (`signoff run signoff/maulband.toml`, the design as it stands here), except trim_span, which comes from `signoff run signoff/ssf_n.toml` at 08:30 UTC on the same ssf_n. The maulband run ended in SIGNOFF FAIL with every locked row met: the project rows that failed are all on the pending list (section 10), and the list still held fullscale_compression, which the run met and which has since been taken off it. The ssf_n run ended in SIGNOFF PASS. "Schematic" means every block from its schematic with ssf_n extracted, "extracted" ssf_n alone from its layout, "model" the Verilog-A model against the schematic, "RTL" and "gates" the logic's own benches and flow. The worst corner is the one nearest its limit. Rows marked "project" are the project's own.
 
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
-| function_typical, image rejection after trim | >= 20 dB | 55.3 dB | | schematic | met |
-| function, image rejection after trim | >= 20 dB | 55.3 dB | 54.3 dB (ss_cold) | schematic | met |
-| ripple to 0.8 of the trimmed cut-off | <= 1 dB | 0.78 dB | 0.78 dB (tt) | schematic | met |
-| rejection, 750 MHz to 2 GHz | >= 20 dB | 50.8 dB | 49.7 dB (ss_cold) | schematic | met |
-| hd3, 0.3 Vppd out, 25 MHz | <= -40 dBc | -60.6 dBc | -53.2 dBc (ff_hot) | schematic | met |
-| offset, sigma of 30 mismatch samples | <= 4 mV | 3.18 mV | | schematic | met |
-| cm_shift, ssf_p output less input CM | +-100 mV | 38.0 mV | 39.1 mV (ss_cold) | schematic | met |
-| trimmed_cutoff, trim at 27 C and 1.2 V | 225 to 275 MHz | 251.5 MHz | 245.0 MHz (ss_cold) | schematic | met |
+| function_typical, image rejection after trim | >= 20 dB | 56.0 dB | | schematic | met |
+| function, image rejection after trim | >= 20 dB | 56.0 dB | 54.6 dB (ss_cold) | schematic | met |
+| ripple to 0.8 of the trimmed cut-off | <= 1 dB | 0.29 dB | 0.34 dB (ff_hot) | schematic | met |
+| rejection, 750 MHz to 2 GHz | >= 20 dB | 49.7 dB | 48.5 dB (ss_cold) | schematic | met |
+| hd3, 0.3 Vppd out, 25 MHz | <= -40 dBc | -60.9 dBc | -55.8 dBc (ss_cold) | schematic | met |
+| offset, sigma of 30 mismatch samples | <= 4 mV | 3.16 mV | | schematic | met |
+| cm_shift, ssf_p output less input CM | +-100 mV | 38.5 mV | 39.8 mV (ss_cold) | schematic | met |
+| trimmed_cutoff, trim at 27 C and 1.2 V | 225 to 275 MHz | 251.0 MHz | 244.9 MHz (ss_cold) | schematic | met |
 | trim_span, ssf_n alone | >= 1.70 | 1.789 | 1.766 (ff_hot) | extracted | met |
-| wake, enable to 0.5 dB at 25 MHz | <= 150 ns | 75.4 ns | 110.0 ns (ss_cold) | schematic | met |
-| wake_stretch | <= 50 ns | 75.4 ns | 110.0 ns (ss_cold) | schematic | stretch, missed |
+| wake, enable to 0.5 dB at 25 MHz | <= 150 ns | 75.1 ns | 110.1 ns (ss_cold) | schematic | met |
+| wake_stretch | <= 50 ns | 75.1 ns | 110.1 ns (ss_cold) | schematic | stretch, missed |
 | pd_current, analog and logic | <= 2 uA | | 1.76 uA (ff_hot) | schematic and gates | met |
-| active_power | <= 6 mW | 4.66 mW | | schematic | met |
-| stability, 20 mV step at code 0 | <= 50 ns | 9.0 ns | 10.6 ns (ss_cold) | schematic | met |
+| active_power | <= 6 mW | 4.69 mW | | schematic | met |
+| stability, 20 mV step at code 0 | <= 50 ns | 8.8 ns | 10.4 ns (ss_cold) | schematic | met |
 | startup, latest of edge, pulses and ramp | <= 100 ns | 71.3 ns | 71.3 ns (tt) | schematic | met |
-| model_cutoff, codes 0, 3, 8, 11 and 15 | <= 3 % | 1.18 % | 1.26 % (ff_hot) | model | met |
-| noise_stretch, 1 to 250 MHz | <= 250 uVrms | 179.1 uVrms | 188.2 uVrms (ff_hot) | schematic, .noise | stretch, met |
+| model_cutoff, codes 0, 3, 8, 11 and 15 | <= 3 % | 1.11 % | 1.25 % (ff_hot) | model | met |
+| noise_stretch, 1 to 250 MHz | <= 250 uVrms | 177.9 uVrms | 188.3 uVrms (ff_hot) | schematic, .noise | stretch, met |
 | logic_bench failures | 0 | 0 | | RTL | met |
 | logic_reset unknown outputs | 0 | 0 | | RTL | met |
 | flow_routed violations | 0 | 0 | | gates, routed | met |
 | flow_setup_slow / fast | >= 0 ns | 28.55 / 29.25 ns | | gates, routed | met |
 | flow_hold_slow / fast | >= 0 ns | 0.387 / 0.133 ns | | gates, routed | met |
 | flow_derate | >= 5 % | 5 % | | gates, routed | met |
-| drift at the held code (project) | +-3 % | 0 % | -3.78 % (ss_cold) | schematic | missed |
-| detector_trip_mean (project) | +-1 % | 0.14 % | | schematic | met |
-| detector_trip_3sigma (project) | <= 2 % | 1.00 % | | schematic | met |
+| drift at the held code (project) | +-3 % | 0 % | -3.77 % (ss_cold) | schematic | missed |
+| detector_trip_mean (project) | +-1 % | 0.53 % | | schematic | met |
+| detector_trip_3sigma (project) | <= 2 % | 1.64 % | | schematic | met |
 | detector_common_mode (project) | +-0.1 dB | 0.000 dB | 0.000 dB | schematic | met |
-| trim_compression (project) | +-0.2 dB | -0.076 dB | -0.076 dB (tt) | schematic | met |
+| trim_compression (project) | +-0.2 dB | -0.065 dB | -0.065 dB (tt) | schematic | met |
 | pd_held_code (project) | 6 | | 6 (ff_hot) | schematic and gates | met |
-| fullscale_compression, 200 MHz (project) | <= 1 dB | 0.63 dB | 1.10 dB (ff_hot), 1.02 dB (ss_cold) | schematic | missed |
-| im3_upper, 180 and 190 MHz (project) | <= -30 dBc | -26.8 dBc | -21.7 dBc (ss_cold) | schematic | missed |
-| im3_close, 25 and 27.5 MHz (project) | <= -55 dBc | -61.5 dBc | -54.998 dBc (ff_hot) | schematic | missed |
-| headroom, least vds - vdsat (project) | >= 50 mV | 68.9 mV | 53.7 mV (ff_hot) | schematic | met |
-| ripple_code0 (project) | <= 1 dB | 0.80 dB | 0.80 dB (tt) | schematic | met |
-| ripple_code15 (project) | <= 1 dB | 0.85 dB | 0.85 dB (tt) | schematic | met |
+| fullscale_compression, 200 MHz (project) | <= 1 dB | 0.52 dB | 0.95 dB (ss_cold) | schematic | met |
+| im3_upper, 180 and 190 MHz (project) | <= -30 dBc | -27.2 dBc | -22.0 dBc (ss_cold) | schematic | missed |
+| im3_close, 25 and 27.5 MHz (project) | <= -55 dBc | -61.3 dBc | -57.5 dBc (ss_cold) | schematic | met |
+| headroom, least vds - vdsat (project) | >= 50 mV | 86.3 mV | 53.7 mV (ff_hot) | schematic | met |
+| ripple_code0 (project) | <= 1 dB | 0.33 dB | 0.36 dB (ff_hot) | schematic | met |
+| ripple_code15 (project) | <= 1 dB | 0.35 dB | 0.38 dB (ff_hot) | schematic | met |
 | supply_dm_25, every one of 30 samples (project) | >= 40 dB | | 26.6 dB (tt, sample 8) | schematic | missed |
-| supply_dm_100, every one of 30 samples (project) | >= 35 dB | | 29.1 dB (tt, sample 8) | schematic | missed |
-| supply_cm_100 (project) | >= 10 dB | 0.0 dB | -0.6 dB (ff_hot) | schematic | missed |
+| supply_dm_100, every one of 30 samples (project) | >= 35 dB | | 29.3 dB (tt, sample 8) | schematic | missed |
+| supply_cm_100 (project) | >= 10 dB | 0.2 dB | -0.5 dB (ff_hot) | schematic | missed |
 
-The trimmed cut-off is 245.0 MHz at ss_cold and 252.5 MHz at ff_hot. The power-down figure is the whole IP at the reset code 6, with the trim logic as the kit's standard cells (about 0.82 uA) beside the analog part (0.93 uA, model bench's wake run before the edge). Every array switch opens in power-down, so only the logic's share moves with the held code (about 45 nA more at code 15).
+The trimmed cut-off is 244.9 MHz at ss_cold and 253.8 MHz at ff_hot. The power-down figure is the whole IP at the reset code 6, with the trim logic as the kit's standard cells (about 0.82 uA) beside the analog part (0.93 uA, model bench's wake run before the edge). Every array switch opens in power-down, so only the logic's share moves with the held code (about 45 nA more at code 15).
 
-The four planted faults are each caught in the same runs (the maulband run's three and the ssf_n run's one): the search decision inverted fails logic_bench, the bit-0 units of ssf_n drawn open fail LVS, the start-up sense device ten times too wide fails startup, and the first biquad's code bus reversed fails model_cutoff (the model's law, fitted at codes 0 and 15, no longer holds at code 8).
+The five planted faults are each caught (the maulband run's three, the ssf_n run's one and the crossing configuration's one): the search decision inverted fails logic_bench, the bit-0 units of ssf_n drawn open fail LVS, the start-up sense device ten times too wide fails startup, the first biquad's code bus reversed fails model_cutoff (the model's law, fitted at codes 0 and 15, no longer holds at code 8), and the shunt M2 of ssf_p at half its width fails the ripple row of the crossing configuration.
 
 ### 4.1 Linearity
 
@@ -102,20 +104,20 @@ A transmit signal fills the whole passband, so linearity is judged up to the ban
 
 ![Linearity at tt](doc/linearity.png)
 
-The table gives the rows at each corner (sign-off run above). The beat of the close pair at the spacing, the sign of an envelope on a node that both sides share, is -101 dBc at tt and -76 dBc at ff_hot.
+The table gives the rows at each corner (sign-off run above). The beat of the close pair at the spacing, the sign of an envelope on a node that both sides share, is -70.9 dBc at tt, -64.4 dBc at ss_cold and -77.2 dBc at ff_hot.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Compression at 200 MHz, 0.3 Vppd out | 0.63 dB | 1.02 dB | 1.10 dB | 1 dB |
-| IM3, 180 and 190 MHz, 0.15 Vppd each | -26.8 dBc | -21.7 dBc | -28.0 dBc | -30 dBc |
-| IM3, 25 and 27.5 MHz, 0.15 Vppd each | -61.5 dBc | -57.7 dBc | -55.0 dBc | -55 dBc |
-| HD3 at 25 MHz, 0.3 Vppd out | -60.6 dBc | -55.5 dBc | -53.2 dBc | -40 dBc |
+| Compression at 200 MHz, 0.3 Vppd out | 0.52 dB | 0.95 dB | 0.55 dB | 1 dB |
+| IM3, 180 and 190 MHz, 0.15 Vppd each | -27.2 dBc | -22.0 dBc | -30.1 dBc | -30 dBc |
+| IM3, 25 and 27.5 MHz, 0.15 Vppd each | -61.3 dBc | -57.5 dBc | -57.9 dBc | -55 dBc |
+| HD3 at 25 MHz, 0.3 Vppd out | -60.9 dBc | -55.8 dBc | -56.7 dBc | -40 dBc |
 
-Most of what is left comes from ssf_p, whose node X swings by about 0.2 V a side at 200 MHz; the failure notes on full-scale compression and on upper-passband IM3 give the cause and the attempts.
+The IM3 of the upper pair is still missed at tt and ss_cold; the failure note on upper-passband IM3 gives the cause and the attempts.
 
 ### 4.2 Power by block
 
-The supply current splits as follows at tt (operating point at code 7 with each block on its own supply source, copy of the project, every block from its schematic). The sum, 3.95 mA or 4.74 mW, is a little above the power bench's transient figure of 4.66 mW.
+The supply current splits as follows at tt (operating point at code 7 with each block on its own supply source, copy of the project, every block from its schematic). The sum, 3.95 mA or 4.74 mW, is a little above the power bench's transient figure of 4.69 mW (sign-off run); the split was taken before the shunt M2 of ssf_p was widened, which does not move its current.
 
 | Block | Current | Power |
 |---|---|---|
@@ -133,16 +135,16 @@ The figure shows the search at tt from a fresh run of the chain bench (`make plo
 
 ![Trim search at tt](doc/trim_search.png)
 
-The code scales each capacitor array as fixed units plus 1, 2, 4 and 8 switched units. At tt the cut-off runs from 327.5 MHz at code 0 to 190.2 MHz at code 15 (model bench, sign-off run, schematic), a step of about 5% at code 0 and 3% at code 15. The trim budget below is built from measured terms, each named with its run; the terms add with their signs, because the trimmed_cutoff rows are single runs.
+The code scales each capacitor array as fixed units plus 1, 2, 4 and 8 switched units. At tt the cut-off runs from 330.6 MHz at code 0 to 188.3 MHz at code 15 (model bench, sign-off run, schematic), a step of about 5% at code 0 and 3% at code 15. The trim budget below is built from measured terms, each named with its run; the terms add with their signs, because the trimmed_cutoff rows are single runs.
 
 | Term | Figure | Run |
 |---|---|---|
 | Code step, centred | -3.0 to +2.0% at code 2 (ss), -1.5 to +2.0% at code 10 (ff) | step law at tt; the centre from the divider |
-| Detector, mean | 0.14% | `detector_trip`, 30 samples, tt, sign-off run |
-| Detector, three sigma | 1.00% | same run |
-| Compression of the trim tone | -0.073 to -0.076 dB, about +0.3% | `chain`, trim_gain_error_db, sign-off run |
-| Drift at the held code | -3.78% (ss_cold), +0.59% (ff_hot) | `chain`, sign-off run |
-| Found code and cut-off | tt: 6, 251.5 MHz; ss_cold: 2, 245.0 MHz (254.6 MHz at 27 C and 1.2 V); ff_hot: 11, 252.5 MHz | `chain`, sign-off run |
+| Detector, mean | 0.53% | `detector_trip`, 30 samples, tt, sign-off run |
+| Detector, three sigma | 1.64% | same run |
+| Compression of the trim tone | -0.062 to -0.065 dB, about +0.3% | `chain`, trim_gain_error_db, sign-off run |
+| Drift at the held code | -3.77% (ss_cold), +1.10% (ff_hot) | `chain`, sign-off run |
+| Found code and cut-off | tt: 6, 251.0 MHz; ss_cold: 2, 244.9 MHz (254.5 MHz at 27 C and 1.2 V); ff_hot: 11, 253.8 MHz | `chain`, sign-off run |
 
 No search ended on a range flag at any corner, and every one kept at least one spare code at each end.
 
@@ -150,7 +152,7 @@ No search ended on a range flag at any corner, and every one kept at least one s
 
 When `en` is low every bias line goes to its off rail, PMOS headers cut the shunts of ssf_n and the buffer's drains, and the code driver opens every array switch, so that no switch gate draws tunnelling current. The logic stays powered and keeps its code. The pd bench starts in power-down, resets the logic, stops the clock and reads the current after it settles. Its 1.76 uA at ff_hot (sign-off run) splits into about 0.82 uA for the logic's 22 flip-flops and 89 other cells, and 0.93 uA for the analog part, mainly the off current sources of both sections and the ssf_n header. The class-AB devices that stay on the supply in power-down (the ssf_p push replica, its tie and the X clamps) sit behind the bias lines or run at L = 0.3 um, and the clamps hold X of ssf_p at vss so that the operating point converges directly. The failure note on power-down leakage gives the paths and the three attempts that led here.
 
-The wake figure shows the output after the enable edge at tt (wake bench, fresh run by `make plots`, schematic). The output is within 0.5 dB of its settled tone 75.4 ns after the edge at tt, 110.0 ns at ss_cold and 54.8 ns at ff_hot (sign-off run). The class-AB gate networks set it: their bias resistors and the push replica current were sized for it.
+The wake figure shows the output after the enable edge at tt (wake bench, fresh run by `make plots`, schematic). The output is within 0.5 dB of its settled tone 75.1 ns after the edge at tt, 110.1 ns at ss_cold and 54.2 ns at ff_hot (sign-off run). The class-AB gate networks set it: their bias resistors and the push replica current were sized for it.
 
 ![Wake at tt](doc/wake.png)
 
@@ -162,33 +164,41 @@ The model bench (`benches/model.tcl`) runs at each corner through the sign-off h
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ssf_n f0, code 0 / 15 | 274.0 / 165.7 MHz | 226.8 / 136.2 MHz | 325.6 / 198.9 MHz |
-| ssf_n Q, code 0 / 15 | 0.660 / 0.609 | 0.640 / 0.588 | 0.680 / 0.624 |
-| ssf_n fz, code 0 / 15 | 837 / 563 MHz | 724 / 469 MHz | 953 / 669 MHz |
-| ssf_p f0, code 0 / 15 | 316.9 / 180.0 MHz | 261.3 / 146.2 MHz | 377.9 / 217.8 MHz |
-| ssf_p Q, code 0 / 15 | 1.700 / 1.702 | 1.734 / 1.727 | 1.588 / 1.602 |
-| ssf_p fz, code 0 / 15 | 1140 / 871 MHz | 965 / 731 MHz | 1301 / 1000 MHz |
+| ssf_n f0, code 0 / 15 | 275.6 / 165.8 MHz | 227.6 / 136.1 MHz | 328.7 / 199.3 MHz |
+| ssf_n Q, code 0 / 15 | 0.660 / 0.610 | 0.640 / 0.590 | 0.678 / 0.624 |
+| ssf_n fz, code 0 / 15 | 833 / 562 MHz | 722 / 469 MHz | 944 / 666 MHz |
+| ssf_p f0, code 0 / 15 | 331.5 / 184.9 MHz | 271.2 / 149.0 MHz | 397.7 / 225.4 MHz |
+| ssf_p Q, code 0 / 15 | 1.650 / 1.579 | 1.670 / 1.594 | 1.589 / 1.536 |
+| ssf_p fz, code 0 / 15 | 1108 / 834 MHz | 927 / 692 MHz | 1282 / 971 MHz |
 | buffer gain | 0.771 | 0.761 | 0.782 |
-| k3, code 0 / 15 | 0.127 / 0.276 V^-2 | 0.247 / 0.766 V^-2 | 0.344 / 0.409 V^-2 |
-| wake time constant | 26.7 ns | 38.9 ns | 19.4 ns |
+| k3, code 0 / 15 | 0.128 / 0.256 V^-2 | 0.240 / 0.726 V^-2 | 0.242 / 0.270 V^-2 |
+| wake time constant | 26.6 ns | 39.0 ns | 19.2 ns |
 | supply current, active | 3.95 mA | 2.46 mA | 5.73 mA |
-| model cut-off error, worst of five codes | 1.18% (code 8) | 1.04% (code 8) | 1.26% (code 8) |
+| model cut-off error, worst of five codes | 1.11% (code 8) | 1.16% (code 0) | 1.25% (code 8) |
 
 The model's power-down current comes from the first 100 ns of the wake run, before the enable edge, with the analog part alone. It reads 0.93 uA at ff_hot and a few nA at the other corners (-9 nA at ss_cold, where the nodes are still settling), so the pd bench is the figure to use.
 
-The figure compares the transistors (solid) and the model (dashed) at codes 0, 8 and 15 at tt (model bench, fresh run by `make plots`). The model's ripple and rejection are printed beside the transistors' at every compared code; at tt (sign-off run) the model reads a ripple of 0.72 dB at code 0 against 0.80 dB, and a rejection of 48.8 dB at code 8 against 51.6 dB.
+The figure compares the transistors (solid) and the model (dashed) at codes 0, 8 and 15 at tt (model bench, fresh run by `make plots`). The model's ripple and rejection are printed beside the transistors' at every compared code; at tt (sign-off run) the model reads a ripple of 0.56 dB at code 0 against 0.33 dB, and a rejection of 47.5 dB at code 8 against 50.4 dB.
 
 ![Response over codes at tt](doc/response_codes.png)
 
-The model carries the sweeps over all sixteen codes (`make sweep`, recorded in `doc/sweep.rst` with its figure). With the parameters of each corner's model bench, the worst ripple is 0.44 dB (tt), 0.47 dB (ss_cold) and 0.68 dB (ff_hot), and the worst rejection 40.8 dB, 46.9 dB and 30.0 dB, each at code 0 or 15; every code meets the specification's ripple and rejection. The same target runs the trim logic through d_cosim against the model, with its capacitances scaled so that the right answer is each code in turn, and every one of the sixteen searches ends on its code.
+The model carries the sweeps over all sixteen codes (`make sweep`, recorded in `doc/sweep.rst` with its figure). With the parameters of each corner's model bench (run of 2026-12-24), the worst ripple is 0.59 dB (tt), 0.54 dB (ss_cold) and 0.68 dB (ff_hot), and the worst rejection 44.0 dB, 44.2 dB and 34.1 dB, each at code 0; every code meets the specification's ripple and rejection. The same target runs the trim logic through d_cosim against the model, with its capacitances scaled so that the right answer is each code in turn, and every one of the sixteen searches ends on its code.
 
 ## 8 Crossings
 
-The record in `doc/crossings.rst` comes from the class-A design and has not been updated for the class-AB sections; `make crossings` was run again on this design, and its figures are not yet recorded there.
+Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow by `make crossings`: ff at 85 C and 1.08 V, ss at 85 C and 1.08 V with either passive corner, ss with bcs passives at -40 C and 1.08 V, ff with wcs passives at 85 C and 1.32 V, ff at -40 C and 1.32 V and tt with each passive corner. The record, with its run, is in `doc/crossings.rst`.
 
-Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow (ff at 85 C and 1.08 V, ss with bcs passives at -40 C and 1.08 V, ff with wcs passives at 85 C and 1.32 V, tt with each passive corner) by `make crossings`. The record, with its run, is in `doc/crossings.rst`.
+The crossing with the least room, ss transistors with bcs passives at 85 C and 1.08 V, is also kept in CI by its own configuration (`signoff run signoff/crossing.toml`), which trims the chain at 27 C and 1.2 V on that process and passives, holds the code at the crossing and judges the chain's rows of the specification there. Its run of 2026-12-23 (schematic with ssf_n extracted) gives the figures below.
 
-Every locked row is met at every crossing (run of 2026-12-22, 22:40 UTC, schematic with ssf_n extracted). The figures nearest their limits are a drift of -2.94% (ss with bcs passives), HD3 of -46.8 dBc (ff at 85 C and 1.08 V, -49.8 dBc before the narrower headers of this design) and a ripple of 0.81 dB at the trimmed code (ff with wcs passives). The wake stretch row is missed at ss_cold and ss with bcs passives. The model and pd benches were not run at the crossings.
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| trimmed_cutoff, code 8 held | 225 to 275 MHz | 243.7 MHz | met |
+| ripple to 0.8 of the cut-off | <= 1 dB | 0.42 dB | met |
+| function, image rejection | >= 20 dB | 55.0 dB | met |
+| rejection, 750 MHz to 2 GHz | >= 20 dB | 49.4 dB | met |
+| hd3, 0.3 Vppd out, 25 MHz | <= -40 dBc | -38.3 dBc | missed |
+
+HD3 is missed at that crossing alone: ssf_n gives -44 dBc at its output there, and the push devices of ssf_p keep 49 mV of drain margin at rest against a swing of about 95 mV a side. Every other locked row is met at every crossing (`make crossings` of 2026-12-23, 23:27 UTC, schematic with ssf_n extracted). The figures nearest their limits are HD3 of -45.7 dBc (ss with wcs passives at 85 C and 1.08 V), a cut-off of 243.1 MHz (ff at 85 C and 1.08 V) and a ripple of 0.50 dB (ff at -40 C and 1.32 V). Of the project rows, the drift is missed at four crossings (-4.75% at worst, ss with bcs passives at 85 C) and the 200 MHz compression at ss with bcs passives (1.67 dB at 85 C, 1.11 dB at -40 C). The wake stretch row is missed at every crossing. The model and pd benches were not run at the crossings.
 
 ## 9 Layout of the first biquad
 
@@ -198,19 +208,18 @@ Every locked row is met at every crossing (run of 2026-12-22, 22:40 UTC, schemat
 
 ## 10 Rows still missed
 
-The pending list `signoff/pending` holds every open row and every part not built yet, each with its reason, and CI prints it. Every locked row of the specification is met. These project rows are open, each with three or more attempts recorded in its failure note.
+The pending list `signoff/pending` holds every open row and every part not built yet, each with its reason, and CI prints it. Every locked row of the specification is met at the locked corners. The project rows below are open, each with three or more attempts recorded in its failure note, and so is HD3 at the one crossing of section 8, which has had no attempt yet.
 
 | Row | Limit | Figure (sign-off run) | Cause and note |
 |---|---|---|---|
-| fullscale_compression | <= 1 dB | 1.10 dB (ff_hot), 1.02 dB (ss_cold), 0.63 dB (tt) | X of ssf_p lifts under signal and its follower reaches triode at the peaks; failure note on full-scale compression |
-| im3_upper | <= -30 dBc | -21.7 dBc (ss_cold), -26.8 dBc (tt) | same cause; failure note on upper-passband IM3 |
-| im3_close | <= -55 dBc | -54.998 dBc (ff_hot), -61.5 dBc (tt) | the output common mode follows the envelope; design review, finding 41 |
-| drift | +-3 % | -3.78 % (ss_cold) | the push devices of ssf_p lose gm at 1.08 V; note on cut-off drift at low supply |
-| supply_cm_100 | >= 10 dB | -0.6 dB (ff_hot) | node X of ssf_n follows vdd; failure note on supply and common mode |
-| supply_dm_25, supply_dm_100 | >= 40 dB, >= 35 dB | 26.6 dB, 29.1 dB (tt, worst of 30 samples) | the same common mode, turned differential by mismatch and by the uneven wiring of the drawn first biquad |
-| wake_stretch | <= 50 ns | 110.0 ns (ss_cold) | a stretch row, which gates nothing |
+| im3_upper | <= -30 dBc | -22.0 dBc (ss_cold), -27.2 dBc (tt) | X of ssf_p lifts under signal and its follower reaches triode at the peaks; failure note on upper-passband IM3 |
+| drift | +-3 % | -3.77 % (ss_cold) | the push devices of ssf_p lose gm at 1.08 V; note on cut-off drift at low supply |
+| supply_cm_100 | >= 10 dB | -0.5 dB (ff_hot) | node X of ssf_n follows vdd; failure note on supply and common mode |
+| supply_dm_25, supply_dm_100 | >= 40 dB, >= 35 dB | 26.6 dB, 29.3 dB (tt, worst of 30 samples) | the same common mode, turned differential by mismatch and by the uneven wiring of the drawn first biquad |
+| hd3 of the crossing configuration | <= -40 dBc | -38.3 dBc (ss, bcs, 85 C, 1.08 V) | ssf_n and the drain room of the ssf_p push devices at low supply; failure note on the level shift of ssf_p |
+| wake_stretch | <= 50 ns | 110.1 ns (ss_cold) | a stretch row, which gates nothing |
 
-The list also names what is not built yet: the drawn second biquad with its configuration (trim_span of ssf_p alone), the redraw of the first biquad with its rc row (findings 32 to 35, 48 and 49 of the design review), the model's band-edge compression (finding 51), the bound of 0.8 of the quiescent current at full scale, the bottom plates of the off C1 units of ssf_p (finding 57) and the compression at 85 C and 1.08 V (findings 53 and 58).
+The list also names what is not built yet: the drawn second biquad with its configuration (trim_span of ssf_p alone), the redraw of the first biquad with its rc row (findings 32 to 35, 48 and 49 of the design review), the model's band-edge compression (finding 51), the bound of 0.8 of the quiescent current at full scale, the bottom plates of the off C1 units of ssf_p (finding 57) and the 200 MHz compression on ss with bcs passives at 1.08 V (finding 53).
 
 ## 11 Use
 

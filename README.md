@@ -257,7 +257,7 @@ The repository is laid out as follows.
 | cells/ | one hand-written SPICE subcircuit a block, `maulband.sp` is the top level |
 | layout/ | the layout script of ssf_n and the finger merger of its extraction |
 | model/ | the Verilog-A model and its parameter cards |
-| benches/ | ngspice testbenches, the chain, model, linearity and operating-point benches (`chain.tcl`, `model.tcl`, `linearity.tcl`, `headroom.tcl`), the model sweep (`sweep.tcl`), the measurement and fitting procs (`measure.tcl`, `fit.tcl`, `post.tcl`, `detector_post.tcl`, `startup_post.tcl`) and the crossing configurations |
+| benches/ | ngspice testbenches, the chain, model, linearity and operating-point benches (`chain.tcl`, `model.tcl`, `linearity.tcl`, `headroom.tcl`), the model sweep (`sweep.tcl`), the measurement and fitting procs (`measure.tcl`, `fit.tcl`, `post.tcl`, `detector_post.tcl`, `startup_post.tcl`), the blocks and chain bench that the main and crossing configurations share (`chain.toml`) and the crossing configurations of `make crossings` |
 | rtl/, tb/ | trim logic, its d_cosim wrapper, its two testbenches and their shared set-up |
 | flow/ | OpenROAD configuration, constraints and run script of the trim logic, and the gate netlist for the pd bench (`synth_gates.tcl`, `gates_spice.tcl`) |
 | signoff/ | the configurations, the locked limits and the pending list |
